@@ -2,7 +2,9 @@ RTL = rtl/tuning_ctrl.sv rtl/tuning_ctrl_cosim.sv
 COSIM_DIR = build/cosim
 COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
-.PHONY: all cosim clean
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim typical unit test clean
 
 all: cosim
 
@@ -17,6 +19,19 @@ $(COSIM_LIB): $(RTL)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module tuning_ctrl_cosim \
 		$(addprefix ../../,$(RTL)) < /dev/null
 	mv $(COSIM_DIR)/.so $@
+
+# the filter tuning itself at typical, then its response
+typical: cosim
+	signoff sim signoff/if_filter.toml tuned --corner tt --samples 0
+	signoff sim signoff/if_filter.toml whole --corner tt --samples 0
+
+# measurement scripts
+unit:
+	tclsh tests/response.test
+	tclsh tests/settle.test
+
+test: cosim unit
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf $(COSIM_DIR)

@@ -1,0 +1,4 @@
+.subckt rx2 a b vss
+x1 a m vss runit
+x2 m b vss runit
+.ends rx2
