@@ -95,3 +95,44 @@ and stand in ``signoff/pending`` with their measured figure.
      - REFP and REFN are specified at 75 ohm or less up to 16 MHz, and every
        bench drives them through 50 ohm.
      - ``centre_narrow``, ``centre_wide`` (tuned, 50 ohm source)
+
+Second review
+-------------
+
+A second reading of the plan raised two cases about power-up. Both were
+run on the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PU1
+     - At slow_cold, 1.62 V, the second stages' PMOS loads could lift every
+       op-amp output to VDD before the PMOS input pairs conduct. The virtual
+       grounds then sit too high for the pairs, the first-stage loads hold
+       the second-stage gates at VSS, and no bench that starts from a full
+       supply would show it.
+     - serious
+     - Not seen in this op-amp, whose folded first stage keeps its output
+       devices biased while the pair is off. The whole IP is now ramped from
+       zero at every corner, and every op-amp's output common mode is
+       checked at the decision that stops tuning.
+     - ``powerup_common_mode`` (powerup, every corner)
+   * - PU2
+     - Nothing said how long RST_N must stay low. A release before the bias
+       settles lets the unbiased comparators return neither ABOVE nor BELOW,
+       which the controller takes as a hold, so a wrong code stays until the
+       next reset (31% high at fast_cold).
+     - moderate
+     - The port table requires RST_N low for at least 25 us from the start
+       of a supply ramp of up to 20 us. The powerup bench releases RST_N at
+       that time and checks the held step against the window. A release at
+       17 us at fast_cold, while the supply was still ramping, also tuned to
+       a code inside the window (code 56, step 1.8% above the window
+       centre).
+     - ``powerup_hold`` (powerup, every corner)
