@@ -77,10 +77,16 @@ cw_outp outp 0 20f
 cw_outn outn 0 20f
 
 .control
-save outp outn inp_source inn_source c0 c1 c2 c3 c4 c5
+save outp outn inp_source inn_source c0 c1 c2 c3 c4 c5 i(vdd) vdd
 * The largest step is 2 ns rather than the 0.5 ns output grid, which halves
 * the run time and moves the gain by under 0.001 dB.
 tran 0.5n $&tstop 0 2n
+
+* supply power from reset release to the end, tuning frames included
+meas tran supply_current avg i(vdd) from=$&trel to=$&tstop
+meas tran supply_voltage avg v(vdd) from=$&trel to=$&tstop
+let power_mw = -1000 * supply_current * supply_voltage
+print power_mw
 
 * output and code traces
 * The bits are resampled before the code is formed, so a code is never

@@ -28,95 +28,103 @@ xc2n k2n vg2p b0 b1 b2 b3 b4 b5 vss capbank
 * narrow paths
 xinp1 inp inp_1 vss rx16
 xinp2 inp_1 inp_2 vss rx2
-xinpt inp_2 inp_end vss rtrim length=2.64
-xsinp inp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=7.71 l=0.15 as=2.236 ad=2.236 ps=16.00 pd=16.00 ; r_on near 0.4% of the path
+xinpt inp_2 inp_end vss rtrim length=2.89
+xsinp inp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=7.69 l=0.15 as=2.230 ad=2.230 ps=15.96 pd=15.96 ; r_on near 0.4% of the path
 xinn1 inn inn_1 vss rx16
 xinn2 inn_1 inn_2 vss rx2
-xinnt inn_2 inn_end vss rtrim length=2.64
-xsinn inn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=7.71 l=0.15 as=2.236 ad=2.236 ps=16.00 pd=16.00 ; r_on near 0.4% of the path
+xinnt inn_2 inn_end vss rtrim length=2.89
+xsinn inn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=7.69 l=0.15 as=2.230 ad=2.230 ps=15.96 pd=15.96 ; r_on near 0.4% of the path
 xqnp1 outn qnp_1 vss rx32
 xqnp2 qnp_1 qnp_2 vss rx4
-xqnpt qnp_2 qnp_end vss rtrim length=3.09
-xsqnp qnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=3.89 l=0.15 as=1.128 ad=1.128 ps=8.36 pd=8.36 ; r_on near 0.4% of the path
+xqnpt qnp_2 qnp_end vss rtrim length=3.04
+xsqnp qnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=3.90 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 ; r_on near 0.4% of the path
 xqnn1 outp qnn_1 vss rx32
 xqnn2 qnn_1 qnn_2 vss rx4
-xqnnt qnn_2 qnn_end vss rtrim length=3.09
-xsqnn qnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=3.89 l=0.15 as=1.128 ad=1.128 ps=8.36 pd=8.36 ; r_on near 0.4% of the path
+xqnnt qnn_2 qnn_end vss rtrim length=3.04
+xsqnn qnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=3.90 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 ; r_on near 0.4% of the path
 xfnp1 o2n fnp_1 vss rx4
 xfnp2 fnp_1 fnp_2 vss rx2
 xfnp3 fnp_2 fnp_3 vss runit
-xfnpt fnp_3 fnp_end vss rtrim length=7.65
-xsfnp fnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=17.73 l=0.15 as=5.142 ad=5.142 ps=36.04 pd=36.04 ; r_on near 0.4% of the path
+xfnpt fnp_3 fnp_end vss rtrim length=7.72
+xsfnp fnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
 xfnn1 o2p fnn_1 vss rx4
 xfnn2 fnn_1 fnn_2 vss rx2
 xfnn3 fnn_2 fnn_3 vss runit
-xfnnt fnn_3 fnn_end vss rtrim length=7.65
-xsfnn fnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=17.73 l=0.15 as=5.142 ad=5.142 ps=36.04 pd=36.04 ; r_on near 0.4% of the path
+xfnnt fnn_3 fnn_end vss rtrim length=7.72
+xsfnn fnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
 xgnp1 outn gnp_1 vss rx4
 xgnp2 gnp_1 gnp_2 vss rx2
 xgnp3 gnp_2 gnp_3 vss runit
-xgnpt gnp_3 gnp_end vss rtrim length=7.65
-xsgnp gnp_end narrow_on vg2n vss sky130_fd_pr__nfet_01v8 w=17.73 l=0.15 as=5.142 ad=5.142 ps=36.04 pd=36.04 ; r_on near 0.4% of the path
+xgnpt gnp_3 gnp_end vss rtrim length=7.72
+xsgnp gnp_end narrow_on vg2n vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
 xgnn1 outp gnn_1 vss rx4
 xgnn2 gnn_1 gnn_2 vss rx2
 xgnn3 gnn_2 gnn_3 vss runit
-xgnnt gnn_3 gnn_end vss rtrim length=7.65
-xsgnn gnn_end narrow_on vg2p vss sky130_fd_pr__nfet_01v8 w=17.73 l=0.15 as=5.142 ad=5.142 ps=36.04 pd=36.04 ; r_on near 0.4% of the path
-xk1np vg1p vbsink 1np_s vss sky130_fd_pr__nfet_01v8 w=2.06 l=1 as=0.597 ad=0.597 ps=4.70 pd=4.70 ; cm current of the paths
+xgnnt gnn_3 gnn_end vss rtrim length=7.72
+xsgnn gnn_end narrow_on vg2p vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
+xk1np vg1p vbsink 1np_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2 sink units, 2.14 wanted
+xk1npf vg1p vbsink 1np_s vss sky130_fd_pr__nfet_01v8 w=1 l=8.14 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.14 of a unit by length
 xks1np 1np_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk1nn vg1n vbsink 1nn_s vss sky130_fd_pr__nfet_01v8 w=2.06 l=1 as=0.597 ad=0.597 ps=4.70 pd=4.70 ; cm current of the paths
+xk1nn vg1n vbsink 1nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2 sink units, 2.14 wanted
+xk1nnf vg1n vbsink 1nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=8.14 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.14 of a unit by length
 xks1nn 1nn_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2np vg2p vbsink 2np_s vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 as=0.360 ad=0.360 ps=3.06 pd=3.06 ; cm current of the paths
+xk2np vg2p vbsink 2np_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.29 wanted
+xk2npf vg2p vbsink 2np_s vss sky130_fd_pr__nfet_01v8 w=1 l=3.85 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.29 of a unit by length
 xks2np 2np_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2nn vg2n vbsink 2nn_s vss sky130_fd_pr__nfet_01v8 w=1.24 l=1 as=0.360 ad=0.360 ps=3.06 pd=3.06 ; cm current of the paths
+xk2nn vg2n vbsink 2nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.29 wanted
+xk2nnf vg2n vbsink 2nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=3.85 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.29 of a unit by length
 xks2nn 2nn_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
 
 * wide paths
 xiwp1 inp iwp_1 vss rx4
 xiwp2 iwp_1 iwp_2 vss rx2
 xiwp3 iwp_2 iwp_3 vss runit
-xiwpt iwp_3 iwp_end vss rtrim length=3.44
-xsiwp iwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=18.87 l=0.15 as=5.472 ad=5.472 ps=38.32 pd=38.32 ; r_on near 0.4% of the path
+xiwpt iwp_3 iwp_end vss rtrim length=3.62
+xsiwp iwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=18.81 l=0.15 as=5.455 ad=5.455 ps=38.20 pd=38.20 ; r_on near 0.4% of the path
 xiwn1 inn iwn_1 vss rx4
 xiwn2 iwn_1 iwn_2 vss rx2
 xiwn3 iwn_2 iwn_3 vss runit
-xiwnt iwn_3 iwn_end vss rtrim length=3.44
-xsiwn iwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=18.87 l=0.15 as=5.472 ad=5.472 ps=38.32 pd=38.32 ; r_on near 0.4% of the path
+xiwnt iwn_3 iwn_end vss rtrim length=3.62
+xsiwn iwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=18.81 l=0.15 as=5.455 ad=5.455 ps=38.20 pd=38.20 ; r_on near 0.4% of the path
 xqwp1 outn qwp_1 vss rx8
 xqwp2 qwp_1 qwp_2 vss rx4
 xqwp3 qwp_2 qwp_3 vss rx2
 xqwp4 qwp_3 qwp_4 vss runit
-xqwpt qwp_4 qwp_end vss rtrim length=5.14
+xqwpt qwp_4 qwp_end vss rtrim length=5.04
 xsqwp qwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=9.04 l=0.15 as=2.622 ad=2.622 ps=18.66 pd=18.66 ; r_on near 0.4% of the path
 xqwn1 outp qwn_1 vss rx8
 xqwn2 qwn_1 qwn_2 vss rx4
 xqwn3 qwn_2 qwn_3 vss rx2
 xqwn4 qwn_3 qwn_4 vss runit
-xqwnt qwn_4 qwn_end vss rtrim length=5.14
+xqwnt qwn_4 qwn_end vss rtrim length=5.04
 xsqwn qwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=9.04 l=0.15 as=2.622 ad=2.622 ps=18.66 pd=18.66 ; r_on near 0.4% of the path
 xfwp1 o2n fwp_1 vss rx4
 xfwp2 fwp_1 fwp_2 vss rx2
-xfwpt fwp_2 fwp_end vss rtrim length=3.86
-xsfwp fwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=21.59 l=0.15 as=6.261 ad=6.261 ps=43.76 pd=43.76 ; r_on near 0.4% of the path
+xfwpt fwp_2 fwp_end vss rtrim length=3.97
+xsfwp fwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
 xfwn1 o2p fwn_1 vss rx4
 xfwn2 fwn_1 fwn_2 vss rx2
-xfwnt fwn_2 fwn_end vss rtrim length=3.86
-xsfwn fwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=21.59 l=0.15 as=6.261 ad=6.261 ps=43.76 pd=43.76 ; r_on near 0.4% of the path
+xfwnt fwn_2 fwn_end vss rtrim length=3.97
+xsfwn fwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
 xgwp1 outn gwp_1 vss rx4
 xgwp2 gwp_1 gwp_2 vss rx2
-xgwpt gwp_2 gwp_end vss rtrim length=3.86
-xsgwp gwp_end wide_on vg2n vss sky130_fd_pr__nfet_01v8 w=21.59 l=0.15 as=6.261 ad=6.261 ps=43.76 pd=43.76 ; r_on near 0.4% of the path
+xgwpt gwp_2 gwp_end vss rtrim length=3.97
+xsgwp gwp_end wide_on vg2n vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
 xgwn1 outp gwn_1 vss rx4
 xgwn2 gwn_1 gwn_2 vss rx2
-xgwnt gwn_2 gwn_end vss rtrim length=3.86
-xsgwn gwn_end wide_on vg2p vss sky130_fd_pr__nfet_01v8 w=21.59 l=0.15 as=6.261 ad=6.261 ps=43.76 pd=43.76 ; r_on near 0.4% of the path
-xk1wp vg1p vbsink 1wp_s vss sky130_fd_pr__nfet_01v8 w=3.47 l=1 as=1.006 ad=1.006 ps=7.52 pd=7.52 ; cm current of the paths
+xgwnt gwn_2 gwn_end vss rtrim length=3.97
+xsgwn gwn_end wide_on vg2p vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
+xk1wp vg1p vbsink 1wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 3 sink units, 3.61 wanted
+xk1wpf vg1p vbsink 1wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.80 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.61 of a unit by length
 xks1wp 1wp_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk1wn vg1n vbsink 1wn_s vss sky130_fd_pr__nfet_01v8 w=3.47 l=1 as=1.006 ad=1.006 ps=7.52 pd=7.52 ; cm current of the paths
+xk1wn vg1n vbsink 1wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 3 sink units, 3.61 wanted
+xk1wnf vg1n vbsink 1wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.80 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.61 of a unit by length
 xks1wn 1wn_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2wp vg2p vbsink 2wp_s vss sky130_fd_pr__nfet_01v8 w=1.52 l=1 as=0.441 ad=0.441 ps=3.62 pd=3.62 ; cm current of the paths
+xk2wp vg2p vbsink 2wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.57 wanted
+xk2wpf vg2p vbsink 2wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.92 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.57 of a unit by length
 xks2wp 2wp_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2wn vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1.52 l=1 as=0.441 ad=0.441 ps=3.62 pd=3.62 ; cm current of the paths
+xk2wn vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.57 wanted
+xk2wnf vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.92 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.57 of a unit by length
 xks2wn 2wn_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
 
 * estimated wiring, 0.1 fF per um

@@ -127,7 +127,7 @@ run on the first circuit.
      - Nothing said how long RST_N must stay low. A release before the bias
        settles lets the unbiased comparators return neither ABOVE nor BELOW,
        which the controller takes as a hold, so a wrong code stays until the
-       next reset (31% high at fast_cold).
+       next reset (by the case's own estimate, 31% high at fast_cold).
      - moderate
      - The port table requires RST_N low for at least 25 us from the start
        of a supply ramp of up to 20 us. The powerup bench releases RST_N at
