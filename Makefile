@@ -4,7 +4,7 @@ COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim typical unit test clean
+.PHONY: all cosim benches typical unit test clean
 
 all: cosim
 
@@ -19,6 +19,11 @@ $(COSIM_LIB): $(RTL)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module tuning_ctrl_cosim \
 		$(addprefix ../../,$(RTL)) < /dev/null
 	mv $(COSIM_DIR)/.so $@
+
+# generated benches, committed with their generators
+benches:
+	tclsh benches/loop.tcl benches/loop.sp 1 10
+	tclsh benches/startup.tcl benches/startup.sp
 
 # the filter tuning itself at typical, then its response
 typical: cosim

@@ -3,7 +3,7 @@
 * beta multiplier
 xpc1 vbl pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; wide for headroom at 1.62 v
 xpc2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xn1 vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; low density keeps vbl mirrors saturated
+xn1 vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; weak inversion, so the current is nearly ptat
 xn2 pg vbl rs vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; four times xn1
 xrs1 rs rs_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5 ; sets 20u at tt
 xrs2 rs_1 vss vss sky130_fd_pr__res_high_po w=1.41 l=6.3
@@ -13,10 +13,16 @@ xsu1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 p
 xsu2 st vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; releases the kick once running
 xsu3 pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* vbn and vbp
+* vbn
 xpn vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; twice the convention device
-xnp vbp vbl vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* vbp, following (vcm-vt)/r like the replica reset current
+xnr pw vbsink vss vss sky130_fd_pr__nfet_01v8 w=0.80 l=1 as=0.232 ad=0.232 ps=2.180 pd=2.180 ; width trimmed for 20u at tt, drain near vt as for xref
+xpw pw pw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xpy nx pw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xnx nx nx vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; low vdsat, so xnp keeps its current at 0.2 v
+xnp vbp nx vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xpp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twice the convention device
 
 * sink reference
@@ -111,8 +117,8 @@ xrr28 rr_27 rr_28 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 xrr29 rr_28 x vss sky130_fd_pr__res_high_po w=1.41 l=5.32
 xref x vbsink vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; the sink convention device, drain at vt
 xpa ta pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 5u tail
-xpx da x ta vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpv vbsink vt ta vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpx da x ta ta sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; bulk at the source for headroom at 1.62 v
+xpv vbsink vt ta ta sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xnd da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xno vbsink da vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcs vbsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; dominant pole of the servo

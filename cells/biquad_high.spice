@@ -28,103 +28,105 @@ xc2n k2n vg2p b0 b1 b2 b3 b4 b5 vss capbank
 * narrow paths
 xinp1 inp inp_1 vss rx16
 xinp2 inp_1 inp_2 vss rx2
-xinpt inp_2 inp_end vss rtrim length=2.89
-xsinp inp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=7.69 l=0.15 as=2.230 ad=2.230 ps=15.96 pd=15.96 ; r_on near 0.4% of the path
+xinpt inp_2 inp_end vss rtrim length=2.04
+xsinp inp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=7.74 l=0.15 as=2.245 ad=2.245 ps=16.06 pd=16.06 ; r_on near 0.4% of the path
 xinn1 inn inn_1 vss rx16
 xinn2 inn_1 inn_2 vss rx2
-xinnt inn_2 inn_end vss rtrim length=2.89
-xsinn inn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=7.69 l=0.15 as=2.230 ad=2.230 ps=15.96 pd=15.96 ; r_on near 0.4% of the path
+xinnt inn_2 inn_end vss rtrim length=2.04
+xsinn inn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=7.74 l=0.15 as=2.245 ad=2.245 ps=16.06 pd=16.06 ; r_on near 0.4% of the path
 xqnp1 outn qnp_1 vss rx32
-xqnp2 qnp_1 qnp_2 vss rx4
-xqnpt qnp_2 qnp_end vss rtrim length=3.04
-xsqnp qnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=3.90 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 ; r_on near 0.4% of the path
+xqnp2 qnp_1 qnp_2 vss rx2
+xqnp3 qnp_2 qnp_3 vss runit
+xqnpt qnp_3 qnp_end vss rtrim length=5.66
+xsqnp qnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=3.97 l=0.15 as=1.151 ad=1.151 ps=8.52 pd=8.52 ; r_on near 0.4% of the path
 xqnn1 outp qnn_1 vss rx32
-xqnn2 qnn_1 qnn_2 vss rx4
-xqnnt qnn_2 qnn_end vss rtrim length=3.04
-xsqnn qnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=3.90 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 ; r_on near 0.4% of the path
+xqnn2 qnn_1 qnn_2 vss rx2
+xqnn3 qnn_2 qnn_3 vss runit
+xqnnt qnn_3 qnn_end vss rtrim length=5.66
+xsqnn qnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=3.97 l=0.15 as=1.151 ad=1.151 ps=8.52 pd=8.52 ; r_on near 0.4% of the path
 xfnp1 o2n fnp_1 vss rx4
 xfnp2 fnp_1 fnp_2 vss rx2
 xfnp3 fnp_2 fnp_3 vss runit
-xfnpt fnp_3 fnp_end vss rtrim length=7.72
-xsfnp fnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
+xfnpt fnp_3 fnp_end vss rtrim length=7.45
+xsfnp fnp_end narrow_on vg1n vss sky130_fd_pr__nfet_01v8 w=17.78 l=0.15 as=5.156 ad=5.156 ps=36.14 pd=36.14 ; r_on near 0.4% of the path
 xfnn1 o2p fnn_1 vss rx4
 xfnn2 fnn_1 fnn_2 vss rx2
 xfnn3 fnn_2 fnn_3 vss runit
-xfnnt fnn_3 fnn_end vss rtrim length=7.72
-xsfnn fnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
+xfnnt fnn_3 fnn_end vss rtrim length=7.45
+xsfnn fnn_end narrow_on vg1p vss sky130_fd_pr__nfet_01v8 w=17.78 l=0.15 as=5.156 ad=5.156 ps=36.14 pd=36.14 ; r_on near 0.4% of the path
 xgnp1 outn gnp_1 vss rx4
 xgnp2 gnp_1 gnp_2 vss rx2
 xgnp3 gnp_2 gnp_3 vss runit
-xgnpt gnp_3 gnp_end vss rtrim length=7.72
-xsgnp gnp_end narrow_on vg2n vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
+xgnpt gnp_3 gnp_end vss rtrim length=7.45
+xsgnp gnp_end narrow_on vg2n vss sky130_fd_pr__nfet_01v8 w=17.78 l=0.15 as=5.156 ad=5.156 ps=36.14 pd=36.14 ; r_on near 0.4% of the path
 xgnn1 outp gnn_1 vss rx4
 xgnn2 gnn_1 gnn_2 vss rx2
 xgnn3 gnn_2 gnn_3 vss runit
-xgnnt gnn_3 gnn_end vss rtrim length=7.72
-xsgnn gnn_end narrow_on vg2p vss sky130_fd_pr__nfet_01v8 w=17.71 l=0.15 as=5.136 ad=5.136 ps=36.00 pd=36.00 ; r_on near 0.4% of the path
-xk1np vg1p vbsink 1np_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2 sink units, 2.14 wanted
-xk1npf vg1p vbsink 1np_s vss sky130_fd_pr__nfet_01v8 w=1 l=8.14 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.14 of a unit by length
+xgnnt gnn_3 gnn_end vss rtrim length=7.45
+xsgnn gnn_end narrow_on vg2p vss sky130_fd_pr__nfet_01v8 w=17.78 l=0.15 as=5.156 ad=5.156 ps=36.14 pd=36.14 ; r_on near 0.4% of the path
+xk1np vg1p vbsink 1np_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2 sink units, 2.15 wanted
+xk1npf vg1p vbsink 1np_s vss sky130_fd_pr__nfet_01v8 w=1 l=7.41 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.15 of a unit by length
 xks1np 1np_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk1nn vg1n vbsink 1nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2 sink units, 2.14 wanted
-xk1nnf vg1n vbsink 1nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=8.14 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.14 of a unit by length
+xk1nn vg1n vbsink 1nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2 sink units, 2.15 wanted
+xk1nnf vg1n vbsink 1nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=7.41 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.15 of a unit by length
 xks1nn 1nn_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2np vg2p vbsink 2np_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.29 wanted
-xk2npf vg2p vbsink 2np_s vss sky130_fd_pr__nfet_01v8 w=1 l=3.85 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.29 of a unit by length
+xk2np vg2p vbsink 2np_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.30 wanted
+xk2npf vg2p vbsink 2np_s vss sky130_fd_pr__nfet_01v8 w=1 l=3.78 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.30 of a unit by length
 xks2np 2np_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2nn vg2n vbsink 2nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.29 wanted
-xk2nnf vg2n vbsink 2nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=3.85 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.29 of a unit by length
+xk2nn vg2n vbsink 2nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.30 wanted
+xk2nnf vg2n vbsink 2nn_s vss sky130_fd_pr__nfet_01v8 w=1 l=3.78 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.30 of a unit by length
 xks2nn 2nn_s narrow_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
 
 * wide paths
 xiwp1 inp iwp_1 vss rx4
 xiwp2 iwp_1 iwp_2 vss rx2
 xiwp3 iwp_2 iwp_3 vss runit
-xiwpt iwp_3 iwp_end vss rtrim length=3.62
-xsiwp iwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=18.81 l=0.15 as=5.455 ad=5.455 ps=38.20 pd=38.20 ; r_on near 0.4% of the path
+xiwpt iwp_3 iwp_end vss rtrim length=3.10
+xsiwp iwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=18.96 l=0.15 as=5.498 ad=5.498 ps=38.50 pd=38.50 ; r_on near 0.4% of the path
 xiwn1 inn iwn_1 vss rx4
 xiwn2 iwn_1 iwn_2 vss rx2
 xiwn3 iwn_2 iwn_3 vss runit
-xiwnt iwn_3 iwn_end vss rtrim length=3.62
-xsiwn iwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=18.81 l=0.15 as=5.455 ad=5.455 ps=38.20 pd=38.20 ; r_on near 0.4% of the path
+xiwnt iwn_3 iwn_end vss rtrim length=3.10
+xsiwn iwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=18.96 l=0.15 as=5.498 ad=5.498 ps=38.50 pd=38.50 ; r_on near 0.4% of the path
 xqwp1 outn qwp_1 vss rx8
 xqwp2 qwp_1 qwp_2 vss rx4
 xqwp3 qwp_2 qwp_3 vss rx2
 xqwp4 qwp_3 qwp_4 vss runit
-xqwpt qwp_4 qwp_end vss rtrim length=5.04
-xsqwp qwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=9.04 l=0.15 as=2.622 ad=2.622 ps=18.66 pd=18.66 ; r_on near 0.4% of the path
+xqwpt qwp_4 qwp_end vss rtrim length=3.09
+xsqwp qwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=9.17 l=0.15 as=2.659 ad=2.659 ps=18.92 pd=18.92 ; r_on near 0.4% of the path
 xqwn1 outp qwn_1 vss rx8
 xqwn2 qwn_1 qwn_2 vss rx4
 xqwn3 qwn_2 qwn_3 vss rx2
 xqwn4 qwn_3 qwn_4 vss runit
-xqwnt qwn_4 qwn_end vss rtrim length=5.04
-xsqwn qwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=9.04 l=0.15 as=2.622 ad=2.622 ps=18.66 pd=18.66 ; r_on near 0.4% of the path
+xqwnt qwn_4 qwn_end vss rtrim length=3.09
+xsqwn qwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=9.17 l=0.15 as=2.659 ad=2.659 ps=18.92 pd=18.92 ; r_on near 0.4% of the path
 xfwp1 o2n fwp_1 vss rx4
 xfwp2 fwp_1 fwp_2 vss rx2
-xfwpt fwp_2 fwp_end vss rtrim length=3.97
-xsfwp fwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
+xfwpt fwp_2 fwp_end vss rtrim length=3.65
+xsfwp fwp_end wide_on vg1n vss sky130_fd_pr__nfet_01v8 w=21.67 l=0.15 as=6.284 ad=6.284 ps=43.92 pd=43.92 ; r_on near 0.4% of the path
 xfwn1 o2p fwn_1 vss rx4
 xfwn2 fwn_1 fwn_2 vss rx2
-xfwnt fwn_2 fwn_end vss rtrim length=3.97
-xsfwn fwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
+xfwnt fwn_2 fwn_end vss rtrim length=3.65
+xsfwn fwn_end wide_on vg1p vss sky130_fd_pr__nfet_01v8 w=21.67 l=0.15 as=6.284 ad=6.284 ps=43.92 pd=43.92 ; r_on near 0.4% of the path
 xgwp1 outn gwp_1 vss rx4
 xgwp2 gwp_1 gwp_2 vss rx2
-xgwpt gwp_2 gwp_end vss rtrim length=3.97
-xsgwp gwp_end wide_on vg2n vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
+xgwpt gwp_2 gwp_end vss rtrim length=3.65
+xsgwp gwp_end wide_on vg2n vss sky130_fd_pr__nfet_01v8 w=21.67 l=0.15 as=6.284 ad=6.284 ps=43.92 pd=43.92 ; r_on near 0.4% of the path
 xgwn1 outp gwn_1 vss rx4
 xgwn2 gwn_1 gwn_2 vss rx2
-xgwnt gwn_2 gwn_end vss rtrim length=3.97
-xsgwn gwn_end wide_on vg2p vss sky130_fd_pr__nfet_01v8 w=21.55 l=0.15 as=6.249 ad=6.249 ps=43.68 pd=43.68 ; r_on near 0.4% of the path
-xk1wp vg1p vbsink 1wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 3 sink units, 3.61 wanted
-xk1wpf vg1p vbsink 1wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.80 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.61 of a unit by length
+xgwnt gwn_2 gwn_end vss rtrim length=3.65
+xsgwn gwn_end wide_on vg2p vss sky130_fd_pr__nfet_01v8 w=21.67 l=0.15 as=6.284 ad=6.284 ps=43.92 pd=43.92 ; r_on near 0.4% of the path
+xk1wp vg1p vbsink 1wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 3 sink units, 3.64 wanted
+xk1wpf vg1p vbsink 1wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.71 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.64 of a unit by length
 xks1wp 1wp_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk1wn vg1n vbsink 1wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 3 sink units, 3.61 wanted
-xk1wnf vg1n vbsink 1wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.80 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.61 of a unit by length
+xk1wn vg1n vbsink 1wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 3 sink units, 3.64 wanted
+xk1wnf vg1n vbsink 1wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.71 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.64 of a unit by length
 xks1wn 1wn_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2wp vg2p vbsink 2wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.57 wanted
-xk2wpf vg2p vbsink 2wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.92 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.57 of a unit by length
+xk2wp vg2p vbsink 2wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.58 wanted
+xk2wpf vg2p vbsink 2wp_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.89 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.58 of a unit by length
 xks2wp 2wp_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
-xk2wn vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.57 wanted
-xk2wnf vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.92 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.57 of a unit by length
+xk2wn vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 1 sink units, 1.58 wanted
+xk2wnf vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.89 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.58 of a unit by length
 xks2wn 2wn_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
 
 * estimated wiring, 0.1 fF per um

@@ -4,6 +4,59 @@ Design failures
 Each entry is a circuit, bench or build step that did not work when first
 run, with its cause and the fix that is now in the design.
 
+Op-amp and bias
+---------------
+
+Two-stage Miller with a short-channel pair had no gain
+   A PMOS pair with L = 0.15 um into NMOS loads gave a first-stage gain of
+   about 8, and 38 dB open loop. The first stage is now a folded cascode,
+   and the op-amp has 64 to 68 dB over corners.
+
+CMFB pole near 100 MHz
+   A common-mode diode driving sinks ten times its size put a pole near
+   100 MHz at the CMFB node, and the common-mode margin was 19 degrees. The
+   sinks are split into a fixed part and a short-channel CMFB part, with a
+   cascoded diode of twice the size. The margin is now 70 degrees or more.
+
+Outputs latched at VDD on the supply ramp
+   At slow_cold on a 20 us ramp, every section op-amp's outputs rose to VDD
+   before the PMOS pair conducted, and stayed there (802 mV common-mode
+   error). Two NMOS devices gated by the op-amp inputs now pull the CMFB node
+   down while an input sits above about 0.8 V, which only happens with the
+   pair off. The second stage then turns on and the outputs come down.
+
+Second stage starved in the replica reset
+   A constant-gm load current in the output stage could not both source the
+   replica's reset current and keep the output NMOS biased, and the phase
+   margin fell to 33 degrees at fast_cold. The loads now take their current
+   from vbp, which follows (VCM - V_T)/R like the reset current.
+
+Sinks scaled by width drew too much
+   The kit's nfet_01v8 draws up to 30% more current per micron at W = 8 um
+   than at W = 1 um at slow_cold, so width-scaled sinks pulled the virtual
+   grounds below 0.35 V. Every sink is now built from W = 1 um, L = 1 um
+   copies of the convention device plus one remainder device of W = 1 um
+   whose length sets its share.
+
+Reference resistor drawn as one segment
+   A 28.75-unit reference resistor drawn as one long segment lacked the
+   per-unit head resistance (50 k against 57.6 k), so the sink current was
+   16% high. It is now a string of units with one trim segment.
+
+vbp mirror lost current at low drain voltage
+   The vbp mirror with its drain at 0.24 V at slow_cold lost 6 to 10%. It
+   now uses a long, low-density NMOS mirror (W = 16 um, L = 2 um).
+
+Loop bench slowed by node sets
+   Node sets made every matrix load scale with their number, and loop runs
+   took 100 s or more. The bench now has no node sets and one shared bias,
+   and switches the code by one source.
+
+Replica loop bench had no DC path
+   In RUN the replica has no differential DC path, so its operating point
+   needed source stepping. The loop bench adds a 1 H inductor between the
+   replica outputs, which is open above a few kilohertz.
+
 Comparator
 ----------
 
@@ -47,6 +100,15 @@ Reset sink pulled the outputs down
 Run sink too weak
    The four-device run sink stack at W = 1.02 um ran 7 to 9% weak. It is
    now W = 1.09 um.
+
+Common-mode sinks shared through a resistor pair
+   To keep sink mismatch out of the integrated step, one sink was tried
+   drawing the replica's common-mode current through a matched resistor pair
+   between the two virtual grounds. The pair closes a low-impedance path
+   across the op-amp's inputs, which multiplied the op-amp offset by about
+   nine in reset and six in RUN. One mismatch sample at 1.62 V, -40 C moved
+   the step at code 32 by 53% instead of 6%. The separate sinks were kept,
+   and the mismatch rows stay open (see the pending list).
 
 Window bench
 ------------
