@@ -4,7 +4,7 @@ COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim benches typical unit test clean
+.PHONY: all cosim benches typical plots results unit test clean
 
 all: cosim
 
@@ -30,10 +30,24 @@ typical: cosim
 	signoff sim signoff/if_filter.toml tuned --corner tt --samples 0
 	signoff sim signoff/if_filter.toml whole --corner tt --samples 0
 
+# datasheet curves from the tuned bench at tt
+TUNED_RUN = build/signoff/if_filter.sim.tuned/spec/tuned/tt
+
+plots: cosim
+	signoff sim signoff/if_filter.toml tuned --corner tt --samples 0
+	gnuplot -e "run='$(TUNED_RUN)'" doc/response.gp
+
+# results table of the last signoff run, into README.md and the datasheet
+# RUN names that run, for example make results RUN="CI on commit abc1234"
+results:
+	test -n "$(RUN)" || { echo "results: give RUN=\"name of the run\"" >&2; exit 1; }
+	tclsh doc/results.tcl build/signoff/if_filter/spec/table.md "$(RUN)"
+
 # measurement scripts
 unit:
 	tclsh tests/response.test
 	tclsh tests/settle.test
+	tclsh tests/tuned.test
 
 test: cosim unit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

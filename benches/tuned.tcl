@@ -2,9 +2,11 @@
 # prints the tuned bench's figures
 
 set root [pwd]
-set directory $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+if {![info exists ::tuned_library]} {
+    set directory $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+}
 
 # deck with the corner's header and the cells in front of the bench
 proc compose {template deck params} {
@@ -50,18 +52,31 @@ proc simulate {deck log} {
     return $text
 }
 
+# the settled code from the loop deck's log
+proc final_code {text} {
+    set found [regexp -all -inline -line {^final_code\s*=\s*(\S*)\s*$} $text]
+    if {[llength $found] != 2} {
+        error "tuned: expected one final code in the loop log, found [expr {[llength $found]/2}]"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        error "tuned: final code '$value' is not a number"
+    }
+    set code [expr {round($value)}]
+    if {abs($value - $code) > 1e-6 || $code < 0 || $code > 63} {
+        error "tuned: final code $value is not a 6-bit code"
+    }
+    return $code
+}
+
+if {[info exists ::tuned_library]} {
+    return
+}
+
 cd $directory
 
 compose tuned_loop.sp tuned_loop.sp {}
-set text [simulate tuned_loop.sp tuned_loop.log]
-if {![regexp -line {^final_code\s*=\s*(\S+)\s*$} $text -> code]
-        || ![string is double -strict $code]} {
-    error "tuned: the loop deck printed no final code"
-}
-set code [expr {round($code)}]
-if {$code < 0 || $code > 63} {
-    error "tuned: final code $code is not a 6-bit code"
-}
+set code [final_code [simulate tuned_loop.sp tuned_loop.log]]
 puts "final_code = $code"
 
 compose tuned_sweep.sp tuned_sweep.sp [dict create tuned_code $code]

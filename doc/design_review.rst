@@ -118,11 +118,17 @@ run on the first circuit.
        the second-stage gates at VSS, and no bench that starts from a full
        supply would show it.
      - serious
-     - Not seen in this op-amp, whose folded first stage keeps its output
-       devices biased while the pair is off. The whole IP is now ramped from
-       zero at every corner, and every op-amp's output common mode is
-       checked at the decision that stops tuning.
-     - ``powerup_common_mode`` (powerup, every corner)
+     - Seen at slow_cold on a 20 us ramp, with an 802 mV common-mode
+       error. Two NMOS devices gated by the op-amp inputs now pull the CMFB
+       node down while an input sits above about 0.8 V, which only happens
+       with the pair off. The whole IP is ramped from zero at every corner,
+       and every op-amp's output common mode is checked at the decision
+       that stops tuning. A mismatch sample at tt, 1.62 V, -40 C still
+       latches biquad_high (see the design failures), so the case stays
+       open for mismatch.
+     - ``powerup_common_mode`` (powerup, every corner);
+       ``startup_common_mode`` (startup, every corner);
+       ``centre_narrow_mismatch``, ``centre_wide_mismatch`` (pending)
    * - PU2
      - Nothing said how long RST_N must stay low. A release before the bias
        settles lets the unbiased comparators return neither ABOVE nor BELOW,

@@ -110,6 +110,16 @@ Common-mode sinks shared through a resistor pair
    the step at code 32 by 53% instead of 6%. The separate sinks were kept,
    and the mismatch rows stay open (see the pending list).
 
+Reset residue under mismatch
+   At tt, 1.62 V, -40 C, mismatch sample 1 of the tuned bench, the replica
+   outputs sat 51 mV apart at the end of reset, against under 0.01 mV
+   without mismatch. The step at code 32 then read 0.977 V, inside the
+   window, so the loop stopped at its first decision with the sections 6.5%
+   low. The suspected sources are the two reset sinks, each ten copies made
+   with m that mismatch as one 1 um2 device and carry about 220 uA through
+   the 2 k reset path, and the op-amp's offset. Not fixed yet, and the
+   mismatch rows stay open.
+
 Window bench
 ------------
 
@@ -145,6 +155,15 @@ Reset test without an edge
 
 Biquads
 -------
+
+biquad_high latched under mismatch
+   In sample 2 of the tuned bench at tt, 1.62 V, -40 C, biquad_high settled
+   with op-amp 1's outputs at 1.60 and 1.21 V, op-amp 2's at 0.20 and
+   0.01 V and its virtual grounds between 0.13 and 0.80 V. A 20 us supply
+   ramp of the same sample ends in the same state, so it is a second stable
+   state of that circuit and not a failed operating point. Op-amp 2's
+   inputs stay below the start-up devices' threshold at -40 C. Not fixed
+   yet, and the mismatch rows stay open.
 
 Resistor strings dropped from the netlist
    The binary resistor strings were first written as extra subcircuits in
