@@ -123,9 +123,10 @@ run on the first circuit.
        node down while an input sits above about 0.8 V, which only happens
        with the pair off. The whole IP is ramped from zero at every corner,
        and every op-amp's output common mode is checked at the decision
-       that stops tuning. A mismatch sample at tt, 1.62 V, -40 C still
-       latches biquad_high (see the design failures), so the case stays
-       open for mismatch.
+       that stops tuning. One mismatch sample of biquad_high still loses
+       its output common mode, at every temperature, through a CMFB that
+       runs out of range (see the design failures), and stays open with the
+       mismatch rows.
      - ``powerup_common_mode`` (powerup, every corner);
        ``startup_common_mode`` (startup, every corner);
        ``centre_narrow_mismatch``, ``centre_wide_mismatch`` (pending)

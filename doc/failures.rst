@@ -156,14 +156,17 @@ Reset test without an edge
 Biquads
 -------
 
-biquad_high latched under mismatch
-   In sample 2 of the tuned bench at tt, 1.62 V, -40 C, biquad_high settled
-   with op-amp 1's outputs at 1.60 and 1.21 V, op-amp 2's at 0.20 and
-   0.01 V and its virtual grounds between 0.13 and 0.80 V. A 20 us supply
-   ramp of the same sample ends in the same state, so it is a second stable
-   state of that circuit and not a failed operating point. Op-amp 2's
-   inputs stay below the start-up devices' threshold at -40 C. Not fixed
-   yet, and the mismatch rows stay open.
+biquad_high lost its common mode under mismatch
+   In sample 2 of the tuned bench at tt, 1.62 V, -40 C, op-amp 2 of
+   biquad_high held its outputs at 0.20 and 0.01 V, which pulled op-amp 1's
+   virtual grounds to 0.13 and 0.21 V and its outputs up to 1.60 and 1.21 V.
+   A 20 us supply ramp of the same sample ends in the same state, and the
+   sample does the same at 27 C and 1.8 V, so this is not a failed operating
+   point. Op-amp 2's CMFB node sits at 0.75 V with the fold nodes at 0.2 V,
+   where the CMFB sinks (xn2) leave saturation, so the CMFB runs out of range
+   against the mismatch between the PMOS cascode sources (xp4) and the NMOS
+   fold sinks. Each of these is a set of m copies that mismatch as one small
+   device. Not fixed yet, and the mismatch rows stay open.
 
 Resistor strings dropped from the netlist
    The binary resistor strings were first written as extra subcircuits in
