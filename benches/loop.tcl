@@ -187,23 +187,34 @@ foreach phase {run reset} {
     p "rrefn refmid refn 50"
     amp a1 vg1 inn a1op a1on
     banks c a1op a1on vg1 inn
-    p [rstring repp refp repp_end [expr {39*$unit_ohm}]]
+    # r_rep, run sinks and reset path as drawn in cells/replica.spice
+    p [rstring repp refp repp_end [expr {39*$unit_ohm + 278 + 230.3*0.97}]]
     p [nmos xsrunp repp_end $run vg1 10 0.15]
-    p [rstring repn refn repn_end [expr {39*$unit_ohm}]]
+    p [rstring repn refn repn_end [expr {39*$unit_ohm + 278 + 230.3*0.97}]]
     p [nmos xsrunn repn_end $run inn 10 0.15]
     foreach side {p n} vg {vg1 inn} {
-        p [nmos xkrun${side}1 $vg vbsink run${side}1 1.02]
-        p [nmos xkrun${side}2 run${side}1 vbsink run${side}2 1.02]
-        p [nmos xkrun${side}3 run${side}2 vbsink run${side}3 1.02]
-        p [nmos xkrun${side}4 run${side}3 vbsink run${side}4 1.02]
-        p [nmos xkrunsw${side} run${side}4 $run 0 1 0.15]
+        foreach string {1 2} {
+            set node $vg
+            for {set k 1} {$k <= 8} {incr k} {
+                set next [expr {$k == 8 ? "run${side}foot" : "run${side}${string}_$k"}]
+                p [nmos xkrun${side}${string}_$k $node vbsink $next 1.11]
+                set node $next
+            }
+        }
+        p [nmos xkrunsw${side} run${side}foot $run 0 1 0.15]
     }
-    p "xrresetp a1op resetp 0 sky130_fd_pr__res_high_po w=1.41 l=7.5"
-    p "xrresetn a1on resetn 0 sky130_fd_pr__res_high_po w=1.41 l=7.5"
+    foreach side {p n} output {a1op a1on} {
+        foreach string {1 2} {
+            p "xrreset${side}${string}_1 $output reset${side}${string}_1 0 sky130_fd_pr__res_high_po w=1.41 l=7.23"
+            p "xrreset${side}${string}_2 reset${side}${string}_1 reset$side 0 sky130_fd_pr__res_high_po w=1.41 l=7.23"
+        }
+    }
     p [nmos xsresetp resetp $reset inn 20 0.15]
     p [nmos xsresetn resetn $reset vg1 20 0.15]
     foreach side {p n} vg {vg1 inn} {
-        p [sink xkreset$side $vg [expr {20000.0/$unit_ohm}] resetfoot$side]
+        for {set k 1} {$k <= 10} {incr k} {
+            p [nmos xkreset$side$k $vg vbsink resetfoot$side 1]
+        }
         p [nmos xkresetsw$side resetfoot$side $reset 0 40 0.15]
     }
     if {$phase eq "run" || [info exists env(HOLD)]} {

@@ -21,17 +21,37 @@ xnw po no vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=3
 xpo po po vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * folded cascode input stage, 80u tail
+* copies made with m share one mismatch draw, so every device that sets the
+* differential current is split into separate instances
 xpt tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xp1a fa inp tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 ; short l and wide for 0.95 v of source-gate voltage at slow_cold
 xp1b fb inn tail tail sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xn1a fa nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=3 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; fixed 30u, less than the 40u top source
-xn1b fb nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=3 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xn2a fa cmc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; cmfb share, short l for a fast cmc node
-xn2b fb cmc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn3a d1a vcn fa vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xn3b d1b vcn fb vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xp4a d1a pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xp4b d1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn1a1 fa nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; fixed 30u, less than the 40u top source
+xn1a2 fa nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xn1a3 fa nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xn1b1 fb nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xn1b2 fb nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xn1b3 fb nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xn2a1 fa cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; cmfb share, long for low gm and area, as its gm is near the pair's
+xn2a2 fa cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2a3 fa cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2a4 fa cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2a5 fa cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2b1 fb cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2b2 fb cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2b3 fb cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2b4 fb cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn2b5 fb cmc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xn3a d1a vcn fa vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 m=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; short, keeps the fold pole clear of the larger sinks
+xn3b d1b vcn fb vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 m=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp4a1 d1a pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4a2 d1a pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4a3 d1a pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4a4 d1a pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4b1 d1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4b2 d1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4b3 d1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp4b4 d1b pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * output stage
 xn5a outp d1a vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.2 m=3 as=3.77 ad=3.77 ps=26.58 pd=26.58 ; l=0.2 keeps 60 db at fast_hot
@@ -40,10 +60,10 @@ xp6a outp po vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=38 as=1.16 ad=1.16 ps=8
 xp6b outn po vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=38 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * miller compensation
-xrza1 outp za1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5 ; 3.16k, zero near the loaded second pole
-xrza2 za1 za vss sky130_fd_pr__res_high_po w=1.41 l=3.8
+xrza1 outp za1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5 ; 3.07k, zero between the loaded second pole and the fold pole
+xrza2 za1 za vss sky130_fd_pr__res_high_po w=1.41 l=3.4
 xrzb1 outn zb1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-xrzb2 zb1 zb vss sky130_fd_pr__res_high_po w=1.41 l=3.8
+xrzb2 zb1 zb vss sky130_fd_pr__res_high_po w=1.41 l=3.4
 xcca za d1a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 ; 0.23 pf
 xccb zb d1b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 
@@ -51,9 +71,9 @@ xccb zb d1b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xn9 cs nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xn7 cmc sense cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xn8 vdd vcm cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xp10 cmc pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp10 cmc pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 50u, xn10 at balance plus half the tail
 xc10 cmc vcn m10 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; puts xn10 at the sink drain level
-xn10 m10 cmc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn10 m10 cmc vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 m=5 as=0.957 ad=0.957 ps=7.18 pd=7.18 ; mirror near 1:1 keeps the cmc pole above the cmfb crossover
 
 * start-up
 * an input above about 0.8 v means the pair is off with the outputs stuck

@@ -106,25 +106,75 @@ xrrepntrim rrepn_39 repn vss sky130_fd_pr__res_high_po w=1.41 l=0.97 ; trim
 xsrunp repp runon inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 0.15% of r_rep
 xsrunn repn runon inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* run sinks, 20k/r_rep of the convention device as a stack of four
-xkrunp1 inp vbsink runstackp1 vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76 ; four in series, 20k over r_rep of the convention current
-xkrunp2 runstackp1 vbsink runstackp2 vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76
-xkrunp3 runstackp2 vbsink runstackp3 vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76
-xkrunp4 runstackp3 vbsink runfootp vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76
+* run sinks, two strings of eight a side, 20k/r_rep of the convention current
+xkrunp1_1 inp vbsink runp1_1 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8 ; area for matching, 1.11 wide as the stacks run weak
+xkrunp1_2 runp1_1 vbsink runp1_2 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp1_3 runp1_2 vbsink runp1_3 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp1_4 runp1_3 vbsink runp1_4 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp1_5 runp1_4 vbsink runp1_5 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp1_6 runp1_5 vbsink runp1_6 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp1_7 runp1_6 vbsink runp1_7 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp1_8 runp1_7 vbsink runfootp vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_1 inp vbsink runp2_1 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_2 runp2_1 vbsink runp2_2 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_3 runp2_2 vbsink runp2_3 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_4 runp2_3 vbsink runp2_4 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_5 runp2_4 vbsink runp2_5 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_6 runp2_5 vbsink runp2_6 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_7 runp2_6 vbsink runp2_7 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunp2_8 runp2_7 vbsink runfootp vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
 xsrunsinkp runfootp runsink vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small current
-xkrunn1 inn vbsink runstackn1 vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76
-xkrunn2 runstackn1 vbsink runstackn2 vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76
-xkrunn3 runstackn2 vbsink runstackn3 vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76
-xkrunn4 runstackn3 vbsink runfootn vss sky130_fd_pr__nfet_01v8 w=1.09 l=1 as=0.316 ad=0.316 ps=2.76 pd=2.76
+xkrunn1_1 inn vbsink runn1_1 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn1_2 runn1_1 vbsink runn1_2 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn1_3 runn1_2 vbsink runn1_3 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn1_4 runn1_3 vbsink runn1_4 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn1_5 runn1_4 vbsink runn1_5 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn1_6 runn1_5 vbsink runn1_6 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn1_7 runn1_6 vbsink runn1_7 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn1_8 runn1_7 vbsink runfootn vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_1 inn vbsink runn2_1 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_2 runn2_1 vbsink runn2_2 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_3 runn2_2 vbsink runn2_3 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_4 runn2_3 vbsink runn2_4 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_5 runn2_4 vbsink runn2_5 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_6 runn2_5 vbsink runn2_6 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_7 runn2_6 vbsink runn2_7 vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
+xkrunn2_8 runn2_7 vbsink runfootn vss sky130_fd_pr__nfet_01v8 w=1.11 l=1 as=0.322 ad=0.322 ps=2.8 pd=2.8
 xsrunsinkn runfootn runsink vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * reset, each output to its own virtual ground. Shorting the two sides instead would open the differential loop.
-xrresetp outp resetp vss sky130_fd_pr__res_high_po w=1.41 l=7.23 ; with its switch 2k at tt, for ten sink units and 8 ns at code 63
-xrresetn outn resetn vss sky130_fd_pr__res_high_po w=1.41 l=7.23
+* the reset resistor drops about 0.4 v, and its mismatch and the sink mismatch
+* reach the output as offset, so both are spread over separate devices
+xrresetp1_1 outp resetp1_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.23 ; two strings of two, 2k with its switch at tt, for ten sink units and 8 ns at code 63
+xrresetp1_2 resetp1_1 resetp vss sky130_fd_pr__res_high_po w=1.41 l=7.23
+xrresetp2_1 outp resetp2_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.23
+xrresetp2_2 resetp2_1 resetp vss sky130_fd_pr__res_high_po w=1.41 l=7.23
+xrresetn1_1 outn resetn1_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.23
+xrresetn1_2 resetn1_1 resetn vss sky130_fd_pr__res_high_po w=1.41 l=7.23
+xrresetn2_1 outn resetn2_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.23
+xrresetn2_2 resetn2_1 resetn vss sky130_fd_pr__res_high_po w=1.41 l=7.23
 xsresetp resetp reseton inn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; small against the reset resistor
 xsresetn resetn reseton inp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xkresetp inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=10 ; ten convention devices for a 2k path
-xkresetn inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=10
+xkresetp1 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; ten convention devices for a 2k path
+xkresetp2 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp3 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp4 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp5 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp6 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp7 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp8 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp9 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp10 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn1 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn2 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn3 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn4 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn5 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn6 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn7 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn8 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn9 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn10 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsresetsinkp resetfootp resetsink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 ; few mv at 240 ua
 xsresetsinkn resetfootn resetsink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 

@@ -123,13 +123,9 @@ run on the first circuit.
        node down while an input sits above about 0.8 V, which only happens
        with the pair off. The whole IP is ramped from zero at every corner,
        and every op-amp's output common mode is checked at the decision
-       that stops tuning. One mismatch sample of biquad_high still loses
-       its output common mode, at every temperature, through a CMFB that
-       runs out of range (see the design failures), and stays open with the
-       mismatch rows.
+       that stops tuning.
      - ``powerup_common_mode`` (powerup, every corner);
-       ``startup_common_mode`` (startup, every corner);
-       ``centre_narrow_mismatch``, ``centre_wide_mismatch`` (pending)
+       ``startup_common_mode`` (startup, every corner)
    * - PU2
      - Nothing said how long RST_N must stay low. A release before the bias
        settles lets the unbiased comparators return neither ABOVE nor BELOW,

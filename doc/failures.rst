@@ -110,15 +110,27 @@ Common-mode sinks shared through a resistor pair
    the step at code 32 by 53% instead of 6%. The separate sinks were kept,
    and the mismatch rows stay open (see the pending list).
 
-Reset residue under mismatch
-   At tt, 1.62 V, -40 C, mismatch sample 1 of the tuned bench, the replica
-   outputs sat 51 mV apart at the end of reset, against under 0.01 mV
-   without mismatch. The step at code 32 then read 0.977 V, inside the
-   window, so the loop stopped at its first decision with the sections 6.5%
-   low. The suspected sources are the two reset sinks, each ten copies made
-   with m that mismatch as one 1 um2 device and carry about 220 uA through
-   the 2 k reset path, and the op-amp's offset. Not fixed yet, and the
-   mismatch rows stay open.
+Replica step moved by op-amp and reset mismatch
+   In the first mismatch runs 10 of 24 samples tuned outside 5%, the worst
+   at -12.2%. At tt, 1.62 V, -40 C one sample left the replica outputs 51 mV
+   apart at the end of reset, so the step at code 32 already read inside the
+   window. The op-amp offset was 23 mV sigma, and 22.9 mV of it came from the
+   CMFB share of the fold sinks (xn2), five copies made with m that mismatch
+   as one 0.3 um2 device with 1.4 times the pair's gm. The ten reset sinks
+   were also m copies, and one reset resistor carried about 0.4 V. Each of
+   these is now a set of separate devices, xn2 is five W = 4 um, L = 1 um
+   devices a side, and the CMFB mirror and the Miller zero were moved to keep
+   the margins. The offset is now 3.1 mV sigma and the worst sample tunes to
+   -3.9%. A first try that also doubled the input pair lost the phase margin
+   of the replica in reset at slow_cold (57 degrees), because the pair's
+   capacitance sits behind the 2 k reset path.
+
+Loop bench kept an old copy of the replica
+   The loop bench's replica was written out by its generator with run sinks
+   of W = 1.02 um, R_rep without its trim and another reset resistor, so it
+   reported the replica's virtual ground at 0.504 V at fast_cold. The
+   generator now writes the cell's own sinks, trim and reset path, and the
+   level is 0.487 V.
 
 Window bench
 ------------
@@ -156,17 +168,13 @@ Reset test without an edge
 Biquads
 -------
 
-biquad_high lost its common mode under mismatch
-   In sample 2 of the tuned bench at tt, 1.62 V, -40 C, op-amp 2 of
-   biquad_high held its outputs at 0.20 and 0.01 V, which pulled op-amp 1's
-   virtual grounds to 0.13 and 0.21 V and its outputs up to 1.60 and 1.21 V.
-   A 20 us supply ramp of the same sample ends in the same state, and the
-   sample does the same at 27 C and 1.8 V, so this is not a failed operating
-   point. Op-amp 2's CMFB node sits at 0.75 V with the fold nodes at 0.2 V,
-   where the CMFB sinks (xn2) leave saturation, so the CMFB runs out of range
-   against the mismatch between the PMOS cascode sources (xp4) and the NMOS
-   fold sinks. Each of these is a set of m copies that mismatch as one small
-   device. Not fixed yet, and the mismatch rows stay open.
+Section op-amp lost its output common mode under mismatch
+   With the same small CMFB share, one mismatch sample at tt, 1.62 V,
+   -40 C held op-amp 2 of biquad_high at 0.20 and 0.01 V, with its CMFB node
+   at 0.75 V and its fold nodes at 0.2 V, where the CMFB share leaves
+   saturation. The sample did the same at 27 C and 1.8 V and after a supply
+   ramp. The CMFB share now has thirteen times the area, and the same sample
+   runs normally.
 
 Resistor strings dropped from the netlist
    The binary resistor strings were first written as extra subcircuits in
