@@ -33,11 +33,6 @@ proc compose {template deck params} {
 
 # ngspice in batch mode, failing on any error it reports
 proc simulate {deck log} {
-    global directory
-    set init [open [file join $directory .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $init
-    set ::env(OMP_NUM_THREADS) 1
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         error "tuned: ngspice failed on [file tail $deck], see $log"
     }
@@ -74,6 +69,12 @@ if {[info exists ::tuned_library]} {
 }
 
 cd $directory
+
+# the same ngspice settings as signoff's own decks, one thread
+set init [open .spiceinit w]
+puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+close $init
+set env(OMP_NUM_THREADS) 1
 
 compose tuned_loop.sp tuned_loop.sp {}
 set code [final_code [simulate tuned_loop.sp tuned_loop.log]]

@@ -41,7 +41,6 @@ cw_filtn filtn 0 20f
 .control
 save filtp filtn
 set supply = "$&supply"
-let final_code = tuned_code
 * sweeps at the settled code, then at mid-scale
 unset wr_singlescale
 unset wr_vecnames
@@ -50,7 +49,7 @@ foreach pass 0 1
     let sweep_code = 32
     set setting = mid
   else
-    let sweep_code = final_code
+    let sweep_code = tuned_code
     set setting = tuned
   end
   let rest = sweep_code
