@@ -1,4 +1,6 @@
 replica step over the 64 codes of the array
+.include cells/capbank.spice
+.include cells/capbank_wired.spice
 .include cells/replica.spice
 .include cells/window.spice
 

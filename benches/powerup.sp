@@ -1,6 +1,7 @@
 if_filter powered up from zero with its controller, reset released at the earliest allowed time
+.include cells/capbank.spice
+.include cells/capbank_wired.spice
 .include cells/biquad_low.spice
-.include cells/biquad_high.spice
 .include cells/replica.spice
 .include cells/window.spice
 .include cells/if_filter.spice

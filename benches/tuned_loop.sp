@@ -1,4 +1,6 @@
 if_filter tuning loop from reset, replica and window
+.include cells/capbank.spice
+.include cells/capbank_wired.spice
 .include cells/replica.spice
 .include cells/window.spice
 

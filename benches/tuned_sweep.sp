@@ -1,6 +1,7 @@
 if_filter biquads at the code the tuning loop settled on
+.include cells/capbank.spice
+.include cells/capbank_wired.spice
 .include cells/biquad_low.spice
-.include cells/biquad_high.spice
 
 .param tuned_code = 32
 .csparam tuned_code = {tuned_code}

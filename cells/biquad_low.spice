@@ -15,15 +15,15 @@ xd5 c5 b5 vdd vss driver
 xa1 vg1p vg1n outn outp vcm vbp vbn vdd vss opamp
 xl1p outn k1p vss sky130_fd_pr__res_high_po w=2.85 l=1.6
 xl1n outp k1n vss sky130_fd_pr__res_high_po w=2.85 l=1.6
-xc1p k1p vg1n b0 b1 b2 b3 b4 b5 vss capbank
-xc1n k1n vg1p b0 b1 b2 b3 b4 b5 vss capbank
+xc1p k1p vg1n b0 b1 b2 b3 b4 b5 vss capbank_wired
+xc1n k1n vg1p b0 b1 b2 b3 b4 b5 vss capbank_wired
 
 * lossless integrator
 xa2 vg2p vg2n o2p o2n vcm vbp vbn vdd vss opamp
 xl2p o2p k2p vss sky130_fd_pr__res_high_po w=2.85 l=1.6
 xl2n o2n k2n vss sky130_fd_pr__res_high_po w=2.85 l=1.6
-xc2p k2p vg2n b0 b1 b2 b3 b4 b5 vss capbank
-xc2n k2n vg2p b0 b1 b2 b3 b4 b5 vss capbank
+xc2p k2p vg2n b0 b1 b2 b3 b4 b5 vss capbank_wired
+xc2n k2n vg2p b0 b1 b2 b3 b4 b5 vss capbank_wired
 
 * narrow paths
 xinp1 inp inp_1 vss rx16

@@ -1,8 +1,8 @@
 .subckt replica refp refn outp outn reset run c0 c1 c2 c3 c4 c5 vcm vbp vbn vbsink vdd vss
 
 xamp inp inn outp outn vcm vbp vbn vdd vss opamp
-xbankp outp inn bitp0 bitp1 bitp2 bitp3 bitp4 bitp5 vss capbank
-xbankn outn inp bitn0 bitn1 bitn2 bitn3 bitn4 bitn5 vss capbank
+xbankp outp inn bitp0 bitp1 bitp2 bitp3 bitp4 bitp5 vss capbank_wired
+xbankn outn inp bitn0 bitn1 bitn2 bitn3 bitn4 bitn5 vss capbank_wired
 
 * switch drivers, one per bank and bit
 xdp0 c0 bitp0 vdd vss driver
