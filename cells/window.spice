@@ -252,21 +252,22 @@ xr248 ladder247 ladder248 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 xr249 ladder248 ladder249 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 xr250 ladder249 refp vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 
-* auto-zero while reset or run is high
+* tap sampling while reset or run is high, auto-zero in reset alone
 xpnora nor_mid reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 ; logic
-xpnorb autozerob run nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
-xnnora autozerob reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xnnorb autozerob run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xpinv autozero autozerob vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 ; drives both comparators
-xninv autozero autozerob vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xpnorb sampleb run nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xnnora sampleb reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xnnorb sampleb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xpinv sample sampleb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 ; drives both comparators
+xninv sample sampleb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xdstrobe strobe strobed vdd vss driver
 
 * step above the upper edge, and below the lower edge
-xabove outp outn tapupperp tapuppern autozero strobed above vbn vdd vss comparator
-xbelow outn outp taplowern taplowerp autozero strobed below vbn vdd vss comparator
+xabove outp outn tapupperp tapuppern reset sample strobed above vbn vdd vss comparator
+xbelow outn outp taplowern taplowerp reset sample strobed below vbn vdd vss comparator
 
 * estimated wiring
-cwautozero autozero vss 10f
+cwsample sample vss 10f
+cwreset reset vss 10f
 cwstrobed strobed vss 10f
 cwoutp outp vss 15f
 cwoutn outn vss 15f
