@@ -38,7 +38,7 @@ xdcode4 codesource4 code4 vdd 0 driver
 xdcode5 codesource5 code5 vdd 0 driver
 
 xreplica refp refn outp outn reset run code0 code1 code2 code3 code4 code5 vcm vbp vbn vbsink vdd 0 replica
-xwindow outp outn refp refn reset run strobe above below vbp vbn vdd 0 window
+xwindow outp outn refp refn reset strobe above below vbp vbn vdd 0 window
 cabove above 0 20f
 cbelow below 0 20f
 

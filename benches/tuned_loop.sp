@@ -25,7 +25,7 @@ rrefn refn_source refn 50
 
 * replica and window
 xreplica refp refn outp outn reset run c0 c1 c2 c3 c4 c5 vcm vbp vbn vbsink vdd 0 replica
-xwindow outp outn refp refn reset run strobe above below vbp vbn vdd 0 window
+xwindow outp outn refp refn reset strobe above below vbp vbn vdd 0 window
 
 * clock and reset
 * RST_N is released in the middle of a clock low phase, after the bias and

@@ -13,12 +13,10 @@ vrefn refsourcen 0 {vdd/2-0.6}
 rrefp refsourcep refp 50
 rrefn refsourcen refn 50
 
-* frame: reset in p0, run in p1 and p2, strobe in the second half of p3
+* frame: reset in p0, strobe in the second half of p3
 vreset resetsource 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk-0.5n} {tframe})
-vrun runsource 0 pulse(0 {vdd} {tclk} 0.5n 0.5n {2*tclk-0.5n} {tframe})
 vstrobe strobesource 0 pulse(0 {vdd} {3.5*tclk} 0.5n 0.5n {0.5*tclk-0.5n} {tframe})
 xdreset resetsource reset vdd 0 driver
-xdrun runsource run vdd 0 driver
 xdstrobe strobesource strobe vdd 0 driver
 
 * step levels, with frame 0 for settling. In stage 0, frames 1 to 19 rise by 4 mV from the
@@ -26,8 +24,9 @@ xdstrobe strobesource strobe vdd 0 driver
 * and frames 11 to 20 from the lower one.
 blevel level 0 v = stage < 0.5 ? coarse + 4m*max(floor(time/tframe) - 1, 0)
 + : (floor(time/tframe) < 10.5 ? upper + fine*max(floor(time/tframe), 1) : lower + fine*(floor(time/tframe) - 10))
-* the replica ramps the step during run and holds it in p3
-bramp ramp 0 v = min(max((time - tframe*floor(time/tframe) - tclk)/(2*tclk), 0), 1)
+* the replica ramps the step for two periods from just after the end of
+* reset, as its delayed run switches do, and holds it in p3
+bramp ramp 0 v = min(max((time - tframe*floor(time/tframe) - tclk - 2n)/(2*tclk), 0), 1)
 bstepp stepsourcep 0 v = {vdd/2} + v(level)*v(ramp)/2
 bstepn stepsourcen 0 v = {vdd/2} - v(level)*v(ramp)/2
 routp stepsourcep outp 200
@@ -35,13 +34,12 @@ routn stepsourcen outn 200
 coutp outp 0 0.5p
 coutn outn 0 0.5p
 
-xwindow outp outn refp refn reset run strobe above below vbp vbn vdd 0 window
+xwindow outp outn refp refn reset strobe above below vbp vbn vdd 0 window
 cabove above 0 20f
 cbelow below 0 20f
 
 * estimated wiring from the controller
 cwreset reset 0 60f
-cwrun run 0 60f
 cwstrobe strobe 0 60f
 
 .control

@@ -1,21 +1,20 @@
-.subckt comparator inp inn refp refn autozero sample strobe out vbn vdd vss
+.subckt comparator inp inn refp refn autozero strobe out vbn vdd vss
 
 * switch phases
 xp1 phase1b autozero vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xn1 phase1b autozero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xp2 phase1 phase1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xn2 phase1 phase1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* the first stage opens, then the second. The second stage stays in auto-zero
-* a few ns longer to absorb the charge of the first stage's switches.
-xp3 delay2 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; long channel, 1.5 to 5 ns with its load
-xn3 delay2 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcdelay delay2 vss sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28 ; delay load
+* both stages leave auto-zero together at the end of reset, before the replica
+* starts to integrate, then the tap plates move
+xp3 delay2 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xn3 delay2 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xp4 phase2 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xn4 phase2 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xp5 phase2b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xn5 phase2b phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xp6 delay3 sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; the tap plates follow sample
-xn6 delay3 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xp6 delay3 phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; 1 to 2 ns after the second stage
+xn6 delay3 phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xp7 phase3 delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xn7 phase3 delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xp8 phase3b phase3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -25,25 +24,18 @@ xn8 phase3b phase3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.1
 * the signal capacitors stay on the replica outputs, so the auto-zero at the
 * end of reset stores the output level that the step then starts from, and
 * the op-amp's reset level drops out of the comparison
-xcsp1 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28 ; 188 ff a side, kt/c and attenuation
+xcsp1 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28 ; 94 ff a side, and as much for the taps, so the taps settle within reset
 xcsp2 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsp3 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsp4 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsp5 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsp6 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsp7 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsp8 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn1 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn2 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn3 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn4 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsn5 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsn6 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsn7 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcsn8 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-* the tap capacitors hold the ladder until run ends, with the same droop of
-* the reference as the step, then their plates are shorted together, which
-* moves the gates by the tap voltage
+* the tap capacitors hold the ladder through reset, then their plates are
+* shorted together, which moves the gates by the tap voltage. They leave the
+* ladder before the integration starts, because the swing it puts on the gates
+* would kick the taps through them.
 xnrefp refp phase3 platep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; plates near vcm +- 0.5 v, so transmission gates
 xprefp refp phase3b platep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnrefn refn phase3 platen vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -54,18 +46,10 @@ xctp1 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctp2 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctp3 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctp4 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctp5 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctp6 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctp7 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctp8 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn1 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn2 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn3 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn4 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctn5 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctn6 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctn7 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xctn8 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 
 * first stage
 xm1p out1n gate1p tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; near weak inversion for gm

@@ -11,7 +11,7 @@ xhigh midp midn outp outn wide code0 code1 code2 code3 code4 code5 vcm vbp vbn v
 
 * tuning master
 xreplica refp refn stepp stepn reset run code0 code1 code2 code3 code4 code5 vcm vbp vbn vbsink vdd vss replica
-xwindow stepp stepn refp refn reset run strobe above below vbp vbn vdd vss window
+xwindow stepp stepn refp refn reset strobe above below vbp vbn vdd vss window
 
 * estimated wiring, 0.1 fF per um
 cwcode0 code0 vss 60f

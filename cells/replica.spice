@@ -17,8 +17,21 @@ xdp4 c4 bitp4 vdd vss driver
 xdn4 c4 bitn4 vdd vss driver
 xdp5 c5 bitp5 vdd vss driver
 xdn5 c5 bitn5 vdd vss driver
-xdrun run runon vdd vss driver
-xdrunsink run runsink vdd vss driver
+xdrun runlate runon vdd vss driver
+xdrunsink runlate runsink vdd vss driver
+
+* run delayed past the comparators' auto-zero
+* The comparators store the output level at the end of reset, four gates
+* after reset falls, so the integration must not start before. Four equal
+* inverters delay rise and fall alike and keep the integration time.
+xpdelay1 rundelay1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xndelay1 rundelay1 run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xpdelay2 rundelay2 rundelay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xndelay2 rundelay2 rundelay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xpdelay3 rundelay3 rundelay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xndelay3 rundelay3 rundelay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xpdelay4 runlate rundelay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xndelay4 runlate rundelay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xdreset reset reseton vdd vss driver
 xdresetsink reset resetsink vdd vss driver
 
