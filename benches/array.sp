@@ -55,6 +55,9 @@ cwcode5 code5 0 60f
 cwrefp refp 0 40f
 cwrefn refn 0 40f
 
+* KLU for the long transient
+.options klu
+
 .control
 save outp outn xwindow.tapupperp xwindow.tapuppern xwindow.taplowerp xwindow.taplowern
 tran 1n 15.9u

@@ -65,6 +65,9 @@ cw_refn refn 0 20f
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 
+* KLU for the long transient
+.options klu
+
 .control
 save settled c0 c1 c2 c3 c4 c5 refp refn vcm xdut.stepp xdut.stepn xdut.midp xdut.midn outp outn
 + xdut.xlow.o2p xdut.xlow.o2n xdut.xhigh.o2p xdut.xhigh.o2n

@@ -63,6 +63,9 @@ cw_outn outn 0 10f
 cw_refp refp 0 30f
 cw_refn refn 0 30f
 
+* KLU for the long transient
+.options klu
+
 .control
 save c0 c1 c2 c3 c4 c5
 * The largest step is 2 ns rather than the 0.5 ns output grid, which halves

@@ -77,6 +77,9 @@ cw_inn inn 0 20f
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 
+* KLU for the long transient
+.options klu
+
 .control
 save outp outn inp_source inn_source c0 c1 c2 c3 c4 c5 i(vdd) vdd
 * The largest step is 2 ns rather than the 0.5 ns output grid, which halves
