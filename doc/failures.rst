@@ -87,6 +87,34 @@ Decision changed with the time step
    now W = 0.42 um, L = 0.5 um, and decisions are the same for steps from
    0.05 to 1 ns.
 
+Comparison started after the integration
+   The first version of the comparison against the level at the end of
+   reset kept the second preamplifier stage in auto-zero one long-channel
+   delay after the first, while the replica started to integrate as RUN
+   rose. The second stage absorbed the first 1.5 to 5 ns of the step, and
+   the tuned centre at tt moved from -1.05% to -3.31% (code 27). Both stages
+   now leave auto-zero together, and the replica's run switches follow RUN
+   through four equal inverters, so they close after the auto-zero opens.
+   Long-channel stages loaded with MIM units were tried first for that delay,
+   and their rise and fall differed by 0.5 to 1.5 ns over corners, which
+   lengthened the integration by up to 1.2%.
+
+Taps kicked through the tap capacitors
+   With the tap capacitors left on the ladder until RUN fell, the
+   integration swung the preamplifier gates, and the gates kicked the taps
+   through those capacitors. The ladder's 75 k at the tap let the tap move by
+   tens of millivolts, and the window bench found both edges outside its
+   search range. The tap capacitors now leave the ladder at the end of
+   reset.
+
+Tap capacitors not settled within reset
+   Shorted during the previous comparison, the tap capacitors charged from
+   the ladder only during reset, through 75 k at the tap. At the end of
+   reset they held 0.962 V of the 0.979 V tap, and the tuned centre at tt
+   read -4.39%. The ladder units are now half length and each capacitor is
+   four MIM units, so the plates settle to 0.9788 V, and the tuned centre at
+   tt is back at -1.05%.
+
 Replica
 -------
 
