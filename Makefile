@@ -4,7 +4,7 @@ COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim benches typical plots results unit test clean
+.PHONY: all cosim benches typical plots results unit test layout clean
 
 all: cosim
 
@@ -43,13 +43,20 @@ results:
 	test -n "$(RUN)" || { echo "results: give RUN=\"name of the run\"" >&2; exit 1; }
 	tclsh doc/results.tcl build/signoff/if_filter/spec/table.md "$(RUN)"
 
+# drawn biquad_high and its unit cell, into build/layout
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/biquad_high.tcl < /dev/null
+
 # measurement scripts
 unit:
 	tclsh tests/response.test
 	tclsh tests/settle.test
 	tclsh tests/tuned.test
 
-test: cosim unit
+test: cosim layout unit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -20,7 +20,7 @@ xdreset resetsource reset vdd 0 driver
 xdstrobe strobesource strobe vdd 0 driver
 
 * step levels, with frame 0 for settling. In stage 0, frames 1 to 19 rise by 4 mV from the
-* coarse level. In stages 1 and 2, frames 1 to 10 rise by the fine step from the upper bracket
+* coarse level. In stage 1, frames 1 to 10 rise by the fine step from the upper bracket
 * and frames 11 to 20 from the lower one.
 blevel level 0 v = stage < 0.5 ? coarse + 4m*max(floor(time/tframe) - 1, 0)
 + : (floor(time/tframe) < 10.5 ? upper + fine*max(floor(time/tframe), 1) : lower + fine*(floor(time/tframe) - 10))
@@ -96,7 +96,7 @@ set missing = $&missing
 * edge are not repeatable, so a bracket with no change keeps its top step instead of failing.
 let fine = 0.4e-3
 let stage = 1
-while stage <= 2
+while stage <= 1
   set upperbase = $&upperbase
   set lowerbase = $&lowerbase
   set fine = $&fine

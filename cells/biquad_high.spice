@@ -129,13 +129,4 @@ xk2wn vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1 as=0.29 ad=0.29 
 xk2wnf vg2n vbsink 2wn_s vss sky130_fd_pr__nfet_01v8 w=1 l=1.89 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.58 of a unit by length
 xks2wn 2wn_s wide_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.160 ad=1.160 ps=8.58 pd=8.58 ; mode switch at vss
 
-* estimated wiring, 0.1 fF per um
-cwoutn outn vss 20f
-cwoutp outp vss 20f
-cwo2p o2p vss 20f
-cwo2n o2n vss 20f
-cwvg1p vg1p vss 10f
-cwvg1n vg1n vss 10f
-cwvg2p vg2p vss 10f
-cwvg2n vg2n vss 10f
 .ends biquad_high

@@ -24,14 +24,22 @@ xn8 phase3b phase3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.1
 * the signal capacitors stay on the replica outputs, so the auto-zero at the
 * end of reset stores the output level that the step then starts from, and
 * the op-amp's reset level drops out of the comparison
-xcsp1 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28 ; 94 ff a side, and as much for the taps, so the taps settle within reset
+xcsp1 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28 ; 188 ff a side and as much for the taps, as the ratio of the two sets the edge
 xcsp2 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsp3 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsp4 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsp5 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsp6 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsp7 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsp8 inp gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn1 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn2 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn3 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcsn4 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsn5 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsn6 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsn7 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xcsn8 inn gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 * the tap capacitors hold the ladder through reset, then their plates are
 * shorted together, which moves the gates by the tap voltage. They leave the
 * ladder before the integration starts, because the swing it puts on the gates
@@ -40,16 +48,24 @@ xnrefp refp phase3 platep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 xprefp refp phase3b platep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnrefn refn phase3 platen vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xprefn refn phase3b platen vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnshort platep phase3b platen vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpshort platep phase3 platen vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnshort platep phase3b platen vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; both plates sit at vdd/2, where a small switch is nearly off at slow_cold
+xpshort platep phase3 platen vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xctp1 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctp2 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctp3 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctp4 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctp5 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctp6 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctp7 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctp8 platep gate1p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn1 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn2 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn3 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xctn4 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctn5 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctn6 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctn7 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xctn8 platen gate1n sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 
 * first stage
 xm1p out1n gate1p tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; near weak inversion for gm
