@@ -55,6 +55,8 @@ unit:
 	tclsh tests/response.test
 	tclsh tests/settle.test
 	tclsh tests/tuned.test
+	tclsh tests/section.test
+	tclsh tests/stability.test
 
 test: cosim layout unit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
