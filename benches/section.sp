@@ -1,4 +1,6 @@
 biquad_high alone, ac in one mode at the codes around its own frequency
+.include cells/bias.spice
+.include cells/vcm.spice
 
 .param wide = 0
 .csparam wide = {wide}
