@@ -4,7 +4,7 @@ COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim benches typical plots results unit test layout clean
+.PHONY: all cosim benches typical plots results unit test layout layout-plot crossings clean
 
 all: cosim
 
@@ -44,11 +44,25 @@ results:
 	tclsh doc/results.tcl build/signoff/if_filter/spec/table.md "$(RUN)"
 
 # drawn biquad_high and its unit cell, into build/layout
+# Magic returns 0 when the script cannot be parsed, so the old files are
+# removed first and the new ones must exist afterwards.
+LAYOUT_GDS = build/layout/capunit.gds build/layout/biquad_high.gds
+
 layout:
+	@test -d "$$PDK_ROOT/sky130A" || { echo "layout: no sky130A kit under PDK_ROOT ('$$PDK_ROOT')" >&2; exit 1; }
 	mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
 	cd build/layout && magic -dnull -noconsole \
 		-rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/biquad_high.tcl < /dev/null
+	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout: $$gds was not written" >&2; exit 1; }; done
+
+# picture of the drawn block for the datasheet
+LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-plot: layout
+	klayout -zz -r doc/layout_png.py -rd gds=build/layout/biquad_high.gds \
+		-rd png=doc/biquad_high_layout.png -rd lyp=$(LYP)
 
 # measurement scripts
 unit:
