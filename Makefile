@@ -64,6 +64,13 @@ layout-plot: layout
 	klayout -zz -r doc/layout_png.py -rd gds=build/layout/biquad_high.gds \
 		-rd png=doc/biquad_high_layout.png -rd lyp=$(LYP)
 
+# crossings of the specified ranges, once outside CI, written to build/crossings
+CROSSINGS = ss_cold_rc_low,ss_cold_r_low_c_high,ss_hot_r_low_c_high,ss_high_supply_cold,ss_high_supply_hot,ff_low_supply_hot,ff_low_supply_hot_rc_high,ff_cold_r_high_c_low,tt_r_high_c_low,tt_r_low_c_high
+
+crossings: cosim layout
+	signoff sim signoff/crossed/crossed.toml loop startup window array tuned \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
 # measurement scripts
 unit:
 	tclsh tests/response.test

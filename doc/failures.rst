@@ -216,3 +216,59 @@ Input common mode taken from VCM
    0.64 V and the virtual grounds to 0.28 V. VCM is a reference for
    high-impedance loads only, as the port table now says, and the benches
    set the input common mode with their own source.
+
+Layout of biquad_high
+---------------------
+
+High-po resistors read back as generic poly
+   After Magic's full DRC had run in the same session, ``gds write`` left
+   out the RPM layer, and the lead resistors came back as res_generic_po,
+   which LVS refused. The script writes its GDS before any DRC.
+
+Via lost on an off-grid centre
+   A via centred at 4.7475 um came out 0.255 um wide and was dropped from
+   the GDS, which LVS reported as an open. Via centres are snapped to the
+   5 nm grid before the half sizes are added, in the cell's own frame before
+   any mirroring.
+
+Generated devices placed off by their frame
+   A generated cell lands with its bounding box, not its centre, at the
+   given point, and ``select area; move`` leaves generated cells behind.
+   Offsets are taken from each device's fixed bounding box, and cells are
+   drawn in place instead of moved.
+
+Switch contacts coupled the array plates to the virtual ground
+   Full-length source and drain contacts on the array switches put 0.6 fF a
+   finger between plate and virtual ground, 21.6 fF per bank at code 0. The
+   contacts now cover the middle fifth of each finger (0.10 fF a finger),
+   and the capacitance from each output to its own virtual ground beyond the
+   units is 4.7 to 7.6 fF.
+
+Output transistor strips loaded the op-amp outputs
+   The 38-finger output PMOS carried 47.6 fF from its source and drain
+   strips onto each output. Shorter contacts brought the op-amp's own
+   output wiring to 29.9 fF, and the whole block's to 60 to 76 fF.
+
+MIM spacing in the op-amp and the grid
+   Metal3 within 1.34 um of a MIM plate (capm.11) and a grown sense
+   capacitor against the po trunk (met4.5a) broke DRC. The grid keeps its
+   rails 1.2 um below the plates, and the op-amp's bands are placed from the
+   capacitor heights.
+
+Stale GDS after a parse error
+   With a Tcl parse error the script never reached its own clean-up, Magic
+   still returned 0, and an old GDS would have been checked. ``make layout``
+   now removes both files first and fails unless both are written again.
+
+Op-amp stability bench
+----------------------
+
+Two injections at once read the wrong loop
+   The first stability bench on the extracted biquad_high injected the
+   differential voltage and the common-mode current in one run, as the
+   schematic loop bench does. The layout is not exactly symmetric, so the
+   common-mode response, about a thousand times the differential one,
+   leaked into it, and the margins read 6 to 44 degrees. Each injection now
+   has its own run. The same bench on a schematic copy with the pair gates
+   brought out gives 65.9 degrees for xa1 at narrow, code 63, at tt, within
+   a degree of the loop bench's 66.9 with its break at the op-amp output.
