@@ -14,7 +14,7 @@ all: cosim
 cosim: $(COSIM_LIB)
 
 $(COSIM_LIB): $(RTL)
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) build/layout
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module tuning_ctrl_cosim \
 		$(addprefix ../../,$(RTL)) < /dev/null
@@ -83,4 +83,4 @@ test: cosim layout unit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) build/layout
