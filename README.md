@@ -78,17 +78,33 @@ response (`signoff sim` of the tuned and whole benches at tt):
 
     make typical
 
-The tests, as CI runs them (measurement-script tests, then `signoff run` on
-every configuration in `signoff/`):
+biquad_high is drawn by one Magic script, and the other blocks are
+simulated with its extraction and that of its unit cell. The layout is built
+into `build/layout` (never committed), and its picture in `doc/` is made
+from it:
+
+    make layout
+    make layout-plot
+
+The tests, as CI runs them (the layout, the measurement-script tests, then
+`signoff run` on every configuration in `signoff/`):
 
     make test
 
+Two configurations are signed off. `signoff/if_filter.toml` holds the
+specification's rows for the whole filter, with biquad_high and the unit
+cell taken from their extracted layouts and every other block from its
+schematic. `signoff/biquad_high.toml` judges the drawn block itself: DRC,
+LVS, extraction, its section bandwidth and the stability of its drawn
+op-amps. `make crossings` runs the short benches once at the crossings of
+the specified ranges that the five corners do not hold (outside CI).
+
 The project needs these tools on PATH: `signoff` (the project's sign-off
-command), ngspice 45 with d_cosim, Verilator, tclsh 8.6 and GNU make, with the
-SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses
-and runs `make test`. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed, with its reason, in `signoff/pending`.
+command), ngspice 45 with d_cosim, Verilator, Magic, KLayout, tclsh 8.6 and
+GNU make, with the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the
+Debian packages it uses and runs `make test`. The last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed, with its reason, in `signoff/pending`.
 
 ## Ports
 
@@ -114,7 +130,8 @@ nor BELOW, and the controller then holds a wrong code until the next reset.
 
 ## Documents
 
-- `doc/datasheet.rst` holds the datasheet with its curves.
+- `doc/datasheet.rst` holds the datasheet with its curves and the picture of
+  the drawn biquad_high.
 - `doc/design_review.rst` lists the faults found in the plan, their fixes
   and the runs that cover them.
 - `doc/failures.rst` records the design failures met while building, with
