@@ -4,7 +4,7 @@ COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim benches typical plots results unit test layout layout-plot crossings clean
+.PHONY: all cosim benches typical plots results unit test layout extract layout-plot crossings clean
 
 all: cosim
 
@@ -14,7 +14,7 @@ all: cosim
 cosim: $(COSIM_LIB)
 
 $(COSIM_LIB): $(RTL)
-	rm -rf $(COSIM_DIR) build/layout
+	rm -rf $(COSIM_DIR) build/layout build/extracted
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module tuning_ctrl_cosim \
 		$(addprefix ../../,$(RTL)) < /dev/null
@@ -26,14 +26,14 @@ benches:
 	tclsh benches/startup.tcl benches/startup.sp
 
 # the filter tuning itself at typical, then its response
-typical: cosim
+typical: cosim extract
 	signoff sim signoff/if_filter.toml tuned --corner tt --samples 0
 	signoff sim signoff/if_filter.toml whole --corner tt --samples 0
 
 # datasheet curves from the tuned bench at tt
 TUNED_RUN = build/signoff/if_filter.sim.tuned/spec/tuned/tt
 
-plots: cosim
+plots: cosim extract
 	signoff sim signoff/if_filter.toml tuned --corner tt --samples 0
 	gnuplot -e "run='$(TUNED_RUN)'" doc/response.gp
 
@@ -57,6 +57,12 @@ layout:
 		../../layout/biquad_high.tcl < /dev/null
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout: $$gds was not written" >&2; exit 1; }; done
 
+# extracted biquad_high with the fingers of each transistor merged, which
+# both configurations simulate in place of Magic's own netlist
+extract: layout
+	signoff extract -D merged= signoff/biquad_high.toml biquad_high
+	tclsh layout/merge.tcl build/extracted/biquad_high.spice build/extracted/biquad_high_merged.spice
+
 # picture of the drawn block for the datasheet
 LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
@@ -67,7 +73,7 @@ layout-plot: layout
 # crossings of the specified ranges, once outside CI, written to build/crossings
 CROSSINGS = ss_cold_rc_low,ss_cold_r_low_c_high,ss_hot_r_low_c_high,ss_high_supply_cold,ss_high_supply_hot,ff_low_supply_hot,ff_low_supply_hot_rc_high,ff_cold_r_high_c_low,tt_r_high_c_low,tt_r_low_c_high
 
-crossings: cosim layout
+crossings: cosim extract
 	signoff sim signoff/crossed/crossed.toml loop startup window array tuned \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
@@ -78,9 +84,10 @@ unit:
 	tclsh tests/tuned.test
 	tclsh tests/section.test
 	tclsh tests/stability.test
+	tclsh tests/merge.test
 
-test: cosim layout unit
+test: cosim extract unit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
-	rm -rf $(COSIM_DIR) build/layout
+	rm -rf $(COSIM_DIR) build/layout build/extracted
