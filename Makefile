@@ -86,8 +86,14 @@ unit:
 	tclsh tests/stability.test
 	tclsh tests/merge.test
 
+# the drawn block's configuration runs beside the filter's, on two cores
 test: cosim extract unit
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	test "$(CONFIGS)" = "signoff/biquad_high.toml signoff/if_filter.toml"
+	signoff run -j 2 signoff/biquad_high.toml > build/biquad_high.run.log 2>&1 & drawn=$$!; \
+	signoff run signoff/if_filter.toml; filter=$$?; \
+	wait $$drawn; status=$$?; \
+	cat build/biquad_high.run.log; \
+	test $$filter -eq 0 && test $$status -eq 0
 
 clean:
 	rm -rf $(COSIM_DIR) build/layout build/extracted
