@@ -41,7 +41,7 @@ plots: cosim extract
 # RUN names that run, for example make results RUN="CI on commit abc1234"
 results:
 	test -n "$(RUN)" || { echo "results: give RUN=\"name of the run\"" >&2; exit 1; }
-	tclsh doc/results.tcl build/signoff/if_filter/spec/table.md "$(RUN)"
+	tclsh doc/results.tcl "$(RUN)"
 
 # drawn biquad_high and its unit cell, into build/layout
 # Magic returns 0 when the script cannot be parsed, so the old files are
