@@ -14,7 +14,7 @@ all: cosim
 cosim: $(COSIM_LIB)
 
 $(COSIM_LIB): $(RTL)
-	rm -rf $(COSIM_DIR) build/layout build/extracted
+	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module tuning_ctrl_cosim \
 		$(addprefix ../../,$(RTL)) < /dev/null
@@ -22,8 +22,8 @@ $(COSIM_LIB): $(RTL)
 
 # generated benches, committed with their generators
 benches:
-	tclsh benches/loop.tcl benches/loop.sp 1 10
-	tclsh benches/startup.tcl benches/startup.sp
+	tclsh benches/loop.tcl benches/loop.sp 10
+	tclsh benches/startup.tcl benches/startup.sp benches/startup_slow.sp
 
 # the filter tuning itself at typical, then its response
 typical: cosim extract
@@ -85,6 +85,8 @@ unit:
 	tclsh tests/section.test
 	tclsh tests/stability.test
 	tclsh tests/merge.test
+	tclsh tests/loop.test
+	tclsh tests/startup.test
 
 # the drawn block's configuration runs beside the filter's, on two cores
 test: cosim extract unit
@@ -96,4 +98,4 @@ test: cosim extract unit
 	test $$filter -eq 0 && test $$status -eq 0
 
 clean:
-	rm -rf $(COSIM_DIR) build/layout build/extracted
+	rm -rf $(COSIM_DIR)

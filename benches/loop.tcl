@@ -1,421 +1,542 @@
-# generates benches/loop.sp
-set unit_ohm [expr {278 + 230.3*7.5}]
-set out [open [lindex $argv 0] w]
-proc p {args} { global out; puts $out [join $args " "] }
-proc fmt {x} { return [string trimright [string trimright [format %.3f $x] 0] .] }
+namespace eval loop {
+    variable text {}
+    variable excitation {}
+}
 
-# resistor string of units, binary grouped, plus one trim segment
-proc rstring {name a b ohms} {
-    global unit_ohm
-    set n [expr {int(floor($ohms/$unit_ohm))}]
-    set rest [expr {$ohms - $n*$unit_ohm}]
-    set trim 0
-    if {$rest > 278 + 230.3*0.5} {
-        set trim [expr {($rest - 278.0)/230.3}]
-    } elseif {$rest > 1 && $n > 0} {
-        incr n -1
-        set trim [expr {($rest + $unit_ohm - 278.0)/230.3}]
+proc loop::emit {args} {
+    variable text
+    lappend text [join $args " "]
+}
+
+# logical lines of a netlist, continuation lines joined
+proc loop::lines {file} {
+    if {![file isfile $file] || ![file readable $file]} {
+        error "loop: cannot read $file"
     }
-    set parts {}
-    foreach g {32 16 8 4 2 1} {
-        while {$n >= $g} { lappend parts [expr {$g == 1 ? "runit" : "rx$g"}]; incr n -$g }
-    }
-    if {$trim > 0} { lappend parts "rtrim length=[fmt $trim]" }
+    set channel [open $file r]
+    set content [read $channel]
+    close $channel
     set lines {}
-    set node $a
-    set k [llength $parts]
-    set i 0
-    foreach part $parts {
-        incr i
-        set next [expr {$i == $k ? $b : "${name}_$i"}]
-        lappend lines "x${name}$i $node $next 0 $part"
-        set node $next
+    foreach line [split $content \n] {
+        if {[string match +* $line]} {
+            if {[llength $lines] == 0} {
+                error "loop: $file starts with a continuation line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
     }
-    return [join $lines "\n"]
+    return $lines
 }
 
-proc nmos {name d g s w {l 1} {m 1} {note ""}} {
-    set a [fmt [expr {0.29*$w}]]
-    set ps [fmt [expr {2*$w+0.58}]]
-    set t "$name $d $g $s 0 sky130_fd_pr__nfet_01v8 w=[fmt $w] l=$l"
-    if {$m > 1} { append t " m=$m" }
-    append t " as=$a ad=$a ps=$ps pd=$ps"
-    if {$note ne ""} { append t " ; $note" }
-    return $t
-}
-
-# sink for a total width of 20k/r in copies of the w=1 l=1 convention device
-proc sink {name vg ratio {foot 0}} {
-    set n [expr {int(floor($ratio))}]
-    set f [expr {$ratio - $n}]
-    set lines {}
-    if {$f >= 0.42 || $f < 0.005} {
-        if {$n > 0} { lappend lines [nmos ${name}u $vg vbsink $foot 1 1 $n] }
-        if {$f >= 0.42} { lappend lines [nmos ${name}f $vg vbsink $foot $f] }
-    } else {
-        if {$n > 1} { lappend lines [nmos ${name}u $vg vbsink $foot 1 1 [expr {$n-1}]] }
-        set w [expr {(1+$f)/2}]
-        lappend lines [nmos ${name}f $vg vbsink $foot $w 1 2]
+# fields of a line without its comment
+proc loop::fields {line} {
+    set line [string trim $line]
+    if {[string match {\**} $line]} {
+        return {}
     }
-    return [join $lines "\n"]
-}
-
-# switch at a virtual ground, on resistance near 0.4% of the path
-proc switch {name a vg gate ohms} {
-    set w [expr {max(0.42, 11.88*23400.0/$ohms)}]
-    return [nmos $name $a $gate $vg $w 0.15]
-}
-
-# op-amp, split at its outputs so the probe breaks every loop through them
-proc amp {name vgp vgn outp outn} {
-    p "x${name}core $vgp $vgn ${name}dp ${name}dn ${name}sense vcm vbp vbn vdd 0 opamp_core"
-    p "x${name}sense $outp $outn ${name}sense 0 opamp_sense"
-}
-
-# double injection probe: series voltage and shunt current, each split into
-# differential and common-mode parts driven from the global excitation nodes
-proc probe {name set dp dn op on} {
-    p "e${name}vdp $dp ${name}xp vd$set 0 1"
-    p "e${name}vcp ${name}xp ${name}mp vc$set 0 1"
-    p "v${name}mp ${name}mp $op 0"
-    p "e${name}vdn $dn ${name}xn vd$set 0 -1"
-    p "e${name}vcn ${name}xn ${name}mn vc$set 0 1"
-    p "v${name}mn ${name}mn $on 0"
-    p "g${name}idp 0 $op id$set 0 1"
-    p "g${name}icp 0 $op ic$set 0 1"
-    p "g${name}idn 0 $on id$set 0 -1"
-    p "g${name}icn 0 $on ic$set 0 1"
-}
-
-proc banks {name out_p out_n vg_p vg_n} {
-    p "x${name}p $out_p $vg_n bit bit bit bit bit bit 0 capbank"
-    p "x${name}n $out_n $vg_p bit bit bit bit bit bit 0 capbank"
-}
-
-set shared [lindex $argv 1]
-set points [lindex $argv 2]
-proc common {} {
-    global shared
-    p "xvcm vdd 0 vcm vcm"
-    if {!$shared} {
-        p "xbias vdd 0 vcm vbp vbn vbsink bias"
+    set cut [string first ";" $line]
+    if {$cut >= 0} {
+        set line [string range $line 0 [expr {$cut - 1}]]
     }
-    p "xcode code bit vdd 0 driver"
-}
-proc bias_ports {} {
-    global shared
-    return [expr {$shared ? " vbp vbn vbsink" : ""}]
+    return [regexp -all -inline {\S+} $line]
 }
 
-
-proc path {name from_p from_n vg_p vg_n ohms} {
-    p [rstring ${name}p $from_p ${name}p_end $ohms]
-    p [switch xs${name}p ${name}p_end $vg_p vdd $ohms]
-    p [rstring ${name}n $from_n ${name}n_end $ohms]
-    p [switch xs${name}n ${name}n_end $vg_n vdd $ohms]
-}
-
-# resistor values of the sections at 2.0 pf
-set sections {
-    low narrow 23400 105300 54000
-    high narrow 16200 72800 37300
-    low wide 28100 67500 32600
-    high wide 13500 32300 15600
-}
-set rin_next [dict create narrow 37300 wide 15600]
-set amp_ports "a1dp a1dn a1op a1on"
-
-p "loop gain of every op-amp configuration, double injection at the op-amp outputs"
-p "* generated by benches/loop.tcl (make benches), not edited by hand"
-p ".include cells/capbank.spice"
-# circuits: name, kind, the op-amps that carry probes
-set circuits {}
-foreach {section mode r rq rin} $sections {
-    set name ${section}_$mode
-    lappend circuits [list $name section [list ${section}1_$mode ${section}2_$mode]]
-    p ""
-    p "* $section section, $mode mode"
-    p ".subckt $name vdd code vg1 vg2 a1dp a1dn a1op a1on a2dp a2dn a2op a2on[bias_ports]"
-    common
-    p "esrc src 0 vdd 0 0.5"
-    p "rsrcp src inp 1k"
-    p "rsrcn src inn 1k"
-    amp a1 vg1 g1n a1op a1on
-    banks c1 a1op a1on vg1 g1n
-    path in inp inn vg1 g1n $rin
-    path q a1op a1on g1n vg1 $rq
-    path f a2on a2op vg1 g1n $r
-    set ratio [expr {20000.0/$rin + 20000.0/$rq + 20000.0/$r}]
-    p [sink xk1p vg1 $ratio]
-    p [sink xk1n g1n $ratio]
-    amp a2 vg2 g2n a2op a2on
-    banks c2 a2op a2on vg2 g2n
-    path g a1op a1on vg2 g2n $r
-    p [sink xk2p vg2 [expr {20000.0/$r}]]
-    p [sink xk2n g2n [expr {20000.0/$r}]]
-    if {[info exists env(HOLD)]} {
-        p "lhold1 a1op a1on 1"
-        p "lhold2 a2op a2on 1"
+# ports and body of one subcircuit
+proc loop::subckt {file name} {
+    set state outside
+    set ports {}
+    set body {}
+    set number 0
+    foreach line [loop::lines $file] {
+        incr number
+        set fields [loop::fields $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$state eq "outside"} {
+            if {$keyword eq ".subckt" && [lindex $fields 1] eq $name} {
+                set ports [lrange $fields 2 end]
+                set state inside
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set state done
+            break
+        }
+        if {$keyword eq ".subckt"} {
+            error "loop: $file line $number: .subckt inside $name"
+        }
+        if {[llength $fields] > 0
+                && (![regexp {^[a-z][a-z0-9_]*$} $keyword] || [llength $fields] < 3)} {
+            error "loop: $file line $number: not a device line: '$line'"
+        }
+        lappend body $line
     }
-    if {$section eq "low"} {
-        p "* next section input at its virtual ground level"
-        p "enext next 0 vdd 0 \{7/30\}"
-        p [rstring nxp a1op next [dict get $rin_next $mode]]
-        p [rstring nxn a1on next [dict get $rin_next $mode]]
-    } else {
-        p "* filter output load"
-        p "xloadp a1op 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
-        p "xloadn a1on 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
-        p [rstring load a1op a1on 50000]
+    if {$state eq "outside"} {
+        error "loop: $file has no subcircuit $name"
     }
-    p "* estimated wiring"
-    foreach n {a1op a1on a2op a2on} { p "cw$n $n 0 20f" }
-    foreach n {vg1 g1n vg2 g2n} { p "cw$n $n 0 15f" }
-    p ".ends"
+    if {$state eq "inside"} {
+        error "loop: $file: subcircuit $name has no .ends"
+    }
+    if {[llength $ports] == 0} {
+        error "loop: $file: subcircuit $name has no ports"
+    }
+    return [dict create ports $ports body $body]
 }
 
-foreach phase {run reset} {
-    set name rep_$phase
-    lappend circuits [list $name replica [list rep_$phase]]
-    set run [expr {$phase eq "run" ? "vdd" : "0"}]
-    set reset [expr {$phase eq "reset" ? "vdd" : "0"}]
-    p ""
-    p "* replica integrator, $phase phase, reference at mid-supply"
-    p ".subckt $name vdd code vg1 a1dp a1dn a1op a1on[bias_ports]"
-    common
-    p "eref refmid 0 vdd 0 0.5"
-    p "rrefp refmid refp 50"
-    p "rrefn refmid refn 50"
-    amp a1 vg1 inn a1op a1on
-    banks c a1op a1on vg1 inn
-    # r_rep, run sinks and reset path as drawn in cells/replica.spice
-    p [rstring repp refp repp_end [expr {39*$unit_ohm + 278 + 230.3*0.97}]]
-    p [nmos xsrunp repp_end $run vg1 10 0.15]
-    p [rstring repn refn repn_end [expr {39*$unit_ohm + 278 + 230.3*0.97}]]
-    p [nmos xsrunn repn_end $run inn 10 0.15]
-    foreach side {p n} vg {vg1 inn} {
-        foreach string {1 2} {
-            set node $vg
-            for {set k 1} {$k <= 8} {incr k} {
-                set next [expr {$k == 8 ? "run${side}foot" : "run${side}${string}_$k"}]
-                p [nmos xkrun${side}${string}_$k $node vbsink $next 1.11]
-                set node $next
+# copy of a cell with every op-amp split at its outputs
+# The core's outputs and the loaded outputs, and both virtual grounds, become
+# ports, so the probes sit outside the copy and every other line stays as drawn.
+proc loop::copy {file name copy} {
+    set cell [loop::subckt $file $name]
+    set ports [dict get $cell ports]
+    set used {}
+    foreach line [dict get $cell body] {
+        foreach field [loop::fields $line] {
+            dict set used $field 1
+        }
+    }
+    set body {}
+    set amps {}
+    foreach line [dict get $cell body] {
+        set fields [loop::fields $line]
+        if {[lindex $fields end] ne "opamp"} {
+            lappend body $line
+            continue
+        }
+        if {[llength $fields] != 11} {
+            error "loop: $file: op-amp line '$line' does not have nine nodes"
+        }
+        lassign $fields instance inp inn outp outn vcm vbp vbn vdd vss
+        set dp ${instance}_dp
+        set dn ${instance}_dn
+        set sense ${instance}_sense
+        foreach new [list $dp $dn $sense ${instance}_core] {
+            if {[dict exists $used $new]} {
+                error "loop: $file: $name already uses the name $new"
             }
         }
-        p [nmos xkrunsw${side} run${side}foot $run 0 1 0.15]
-    }
-    foreach side {p n} output {a1op a1on} {
-        foreach string {1 2} {
-            p "xrreset${side}${string}_1 $output reset${side}${string}_1 0 sky130_fd_pr__res_high_po w=1.41 l=7.23"
-            p "xrreset${side}${string}_2 reset${side}${string}_1 reset$side 0 sky130_fd_pr__res_high_po w=1.41 l=7.23"
+        lappend body "${instance}_core $inp $inn $dp $dn $sense $vcm $vbp $vbn $vdd $vss opamp_core"
+        lappend body "${instance}_sense $outp $outn $sense $vss opamp_sense"
+        lappend amps [dict create instance $instance inp $inp inn $inn \
+            outp $outp outn $outn dp $dp dn $dn]
+        foreach node [list $inp $inn $dp $dn $outp $outn] {
+            if {$node ni $ports} {
+                lappend ports $node
+            }
         }
     }
-    p [nmos xsresetp resetp $reset inn 20 0.15]
-    p [nmos xsresetn resetn $reset vg1 20 0.15]
-    foreach side {p n} vg {vg1 inn} {
-        for {set k 1} {$k <= 10} {incr k} {
-            p [nmos xkreset$side$k $vg vbsink resetfoot$side 1]
+    if {[llength $amps] == 0} {
+        error "loop: $file: $name has no op-amp"
+    }
+    set lines [split [loop::wrap [list .subckt $copy {*}$ports]] \n]
+    lappend lines {*}$body ".ends $copy"
+    return [dict create ports $ports amps $amps lines $lines]
+}
+
+# device lines of a copy with each split op-amp joined again
+proc loop::joined {file copy} {
+    set built [loop::subckt $file $copy]
+    set ports [dict get $built ports]
+    set devices {}
+    set pending {}
+    foreach line [dict get $built body] {
+        set fields [loop::fields $line]
+        if {[llength $fields] == 0} {
+            continue
         }
-        p [nmos xkresetsw$side resetfoot$side $reset 0 40 0.15]
+        set kind [lindex $fields end]
+        if {$pending ne ""} {
+            lassign $pending instance inp inn dp dn sense vcm vbp vbn vdd vss
+            if {$kind ne "opamp_sense" || [llength $fields] != 6
+                    || [lindex $fields 0] ne "${instance}_sense"
+                    || [lindex $fields 3] ne $sense || [lindex $fields 4] ne $vss} {
+                error "loop: $file: ${instance}_core in $copy has no matching sense line"
+            }
+            lassign $fields - outp outn
+            if {$dp ni $ports || $dn ni $ports || $dp in [list $outp $outn]
+                    || $dn in [list $outp $outn]} {
+                error "loop: $file: the loop of $instance in $copy is not broken at ports"
+            }
+            lappend devices "$instance $inp $inn $outp $outn $vcm $vbp $vbn $vdd $vss opamp"
+            set pending ""
+            continue
+        }
+        if {$kind eq "opamp_core"} {
+            if {[llength $fields] != 12 || ![string match *_core [lindex $fields 0]]} {
+                error "loop: $file: malformed core line '$line' in $copy"
+            }
+            set pending [lreplace [lrange $fields 0 end-1] 0 0 \
+                [string range [lindex $fields 0] 0 end-5]]
+            continue
+        }
+        if {$kind eq "opamp_sense"} {
+            error "loop: $file: sense line without its core in $copy"
+        }
+        lappend devices [join $fields]
     }
-    if {$phase eq "run" || [info exists env(HOLD)]} {
-        p "* the integrator has no differential path at dc, so an inductor holds the"
-        p "* outputs together for the operating point (6 megohm at 1 mhz)"
-        p "lhold a1op a1on 1"
+    if {$pending ne ""} {
+        error "loop: $file: $copy ends inside a split op-amp"
     }
-    p "* comparator inputs, 16 units a side"
-    p "xcmpp a1op 0 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12"
-    p "xcmpn a1on 0 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12"
-    p "* estimated wiring"
-    foreach n {a1op a1on vg1 inn} { p "cw$n $n 0 10f" }
-    p ".ends"
+    return [dict create ports $ports devices $devices]
 }
 
-p ""
-p "* supply, shared bias, and excitation nodes: set 1 drives the probes at"
-p "* op-amp 1 and the replica, set 2 those at op-amp 2"
-p "vsup vdd 0 \{vdd\}"
-if {$shared} {
-    p "xvcm vdd 0 vcm vcm"
-    p "xbias vdd 0 vcm vbp vbn vbsink bias"
-}
-foreach set {1 2} {
-    set on [expr {$set == 1 ? 1 : 0}]
-    p "vvd$set vd$set 0 dc 0 ac $on"
-    p "vvc$set vc$set 0 dc 0 ac 0"
-    p "vid$set id$set 0 dc 0 ac 0"
-    p "vic$set ic$set 0 dc 0 ac $on"
+# a copy in a deck must hold exactly the cell's devices
+# cells is a list of file, cell name and copy name triples.
+proc loop::check {deck cells} {
+    foreach {file name copy} $cells {
+        set cell [loop::subckt $file $name]
+        set expected {}
+        foreach line [dict get $cell body] {
+            set fields [loop::fields $line]
+            if {[llength $fields] > 0} {
+                lappend expected [join $fields]
+            }
+        }
+        set built [loop::joined $deck $copy]
+        set ports [dict get $cell ports]
+        if {[lrange [dict get $built ports] 0 [expr {[llength $ports] - 1}]] ne $ports} {
+            error "loop: $copy in $deck does not start with the ports of $name"
+        }
+        set actual [dict get $built devices]
+        set count [expr {max([llength $expected], [llength $actual])}]
+        for {set i 0} {$i < $count} {incr i} {
+            set want [lindex $expected $i]
+            set have [lindex $actual $i]
+            if {$want ne $have} {
+                error "loop: $copy in $deck differs from $name in $file at device [expr {$i + 1}]: '$have' against '$want'"
+            }
+        }
+    }
+    return [expr {[llength $cells] / 3}]
 }
 
-# probe at an op-amp output pair: series voltage and shunt current, each split
-# into differential and common-mode parts from the excitation nodes
-set probes {}
-proc probe {tag set} {
-    global probes
-    lappend probes [list $tag $set]
-    p "e${tag}dp ${tag}dp ${tag}xp vd$set 0 1"
-    p "e${tag}cp ${tag}xp ${tag}mp vc$set 0 1"
-    p "v${tag}p ${tag}mp ${tag}op 0"
-    p "e${tag}dn ${tag}dn ${tag}xn vd$set 0 -1"
-    p "e${tag}cn ${tag}xn ${tag}mn vc$set 0 1"
-    p "v${tag}n ${tag}mn ${tag}on 0"
-    p "g${tag}dp 0 ${tag}op id$set 0 1"
-    p "g${tag}cp 0 ${tag}op ic$set 0 1"
-    p "g${tag}dn 0 ${tag}on id$set 0 -1"
-    p "g${tag}cn 0 ${tag}on ic$set 0 1"
+# top-level instance of a copy, ports mapped to nets or prefixed
+proc loop::instance {name copy ports map prefix} {
+    set nets {}
+    foreach port $ports {
+        if {[dict exists $map $port]} {
+            lappend nets [dict get $map $port]
+        } else {
+            lappend nets ${prefix}_$port
+        }
+    }
+    return [loop::wrap [list $name {*}$nets $copy]]
 }
 
-set vgs {}
-if {[info exists env(LOOP_ONLY)]} {
-    set keep {}
-    foreach circuit $circuits { if {[lindex $circuit 0] in $env(LOOP_ONLY)} { lappend keep $circuit } }
-    set circuits $keep
-}
-p ""
-p "* open-loop dc gain: the inputs follow the output error, which holds the"
-p "* outputs 100 mv apart with an input of 100 mv over the gain"
-p "egvt gvt 0 vdd 0 \{7/30\}"
-p "egp ginp gvt value=\{-0.5*v(gfb)\}"
-p "egn ginn gvt value=\{0.5*v(gfb)\}"
-p "vgsup vdd gvdd 0"
-p "xgain ginp ginn goutp goutn vcm vbp vbn gvdd 0 opamp"
-p "egerr gfb 0 value=\{v(goutp)-v(goutn)-0.1\}"
-p ""
-p "* array code, all bits clear (gain 0) or all set (gain 1)"
-p "ecode code 0 vdd 0 0"
-foreach circuit $circuits {
-    lassign $circuit name kind configs
-    p ""
-    p "* $name, probes"
-    set ports "vdd code"
-    set k 0
-    foreach cfg $configs { incr k; append ports " vg${k}_${name}" }
-    set k 0
-    foreach cfg $configs {
-        incr k
-        set tag $cfg
-        append ports " ${tag}dp ${tag}dn ${tag}op ${tag}on"
-        probe $tag [expr {$kind eq "replica" ? 1 : $k}]
-        lappend vgs [list $cfg vg${k}_${name}]
+# netlist line of fields, continued every ten
+proc loop::wrap {fields} {
+    set lines [list [join [lrange $fields 0 9]]]
+    for {set i 10} {$i < [llength $fields]} {incr i 10} {
+        lappend lines "+ [join [lrange $fields $i [expr {$i + 9}]]]"
     }
-    p "x${name} $ports[bias_ports] $name"
+    return [join $lines \n]
 }
-p ""
-p ".control"
-set saves {}
-foreach probe $probes {
-    lassign $probe tag set
-    lappend saves ${tag}dp ${tag}dn ${tag}op ${tag}on "i(v${tag}p)" "i(v${tag}n)"
-}
-foreach vg $vgs { lappend saves [lindex $vg 1] }
-lappend saves gfb i(vgsup)
-p "save [join $saves { }]"
-p "op"
-p "rusage time"
-set names {}
-foreach vg $vgs {
-    lassign $vg cfg node
-    p "let vg_${cfg}_v = v($node)"
-    lappend names vg_${cfg}_v
-}
-p "print [join $names { }]"
-p "let vg_min_v = [lindex $names 0]"
-p "let vg_max_v = [lindex $names 0]"
-foreach name [lrange $names 1 end] {
-    p "if $name < vg_min_v"
-    p "  let vg_min_v = $name"
-    p "end"
-    p "if $name > vg_max_v"
-    p "  let vg_max_v = $name"
-    p "end"
-}
-p "print vg_min_v vg_max_v"
-p "let gain_db = 20*log10(abs(0.1/v(gfb)))"
-p "let opamp_ua = 1e6*i(vgsup)"
-p "print gain_db opamp_ua"
-p ""
-set plot 0
-foreach code {0 63} {
-    if {$code == 63} {
-        p ""
-        p "* code 63"
-        p "alter @ecode\[gain\] = 1"
+
+# instance of a cell as it is, every port named in the map
+proc loop::plain {name file cell map} {
+    set nets {}
+    foreach port [dict get [loop::subckt $file $cell] ports] {
+        if {![dict exists $map $port]} {
+            error "loop: no net for port $port of $cell"
+        }
+        lappend nets [dict get $map $port]
     }
-    p ""
-    p "* set 1: differential voltage with common-mode current, then the reverse"
-    p "alter vvd1 ac = 1"
-    p "alter vic1 ac = 1"
-    p "alter vvc1 ac = 0"
-    p "alter vid1 ac = 0"
-    p "alter vvd2 ac = 0"
-    p "alter vic2 ac = 0"
-    p "alter vvc2 ac = 0"
-    p "alter vid2 ac = 0"
-    p "ac dec $points 1meg 3g"
-    p "alter vvd1 ac = 0"
-    p "alter vic1 ac = 0"
-    p "alter vvc1 ac = 1"
-    p "alter vid1 ac = 1"
-    p "ac dec $points 1meg 3g"
-    p ""
-    p "* set 2"
-    p "alter vvc1 ac = 0"
-    p "alter vid1 ac = 0"
-    p "alter vvd2 ac = 1"
-    p "alter vic2 ac = 1"
-    p "ac dec $points 1meg 3g"
-    p "alter vvd2 ac = 0"
-    p "alter vic2 ac = 0"
-    p "alter vvc2 ac = 1"
-    p "alter vid2 ac = 1"
-    p "ac dec $points 1meg 3g"
-    p ""
-    p "* loop gain t = (tv ti - 1)/(tv + ti + 2) from the two injections; gbw_mhz"
-p "* leaves out the reset phase, which has no integrator to shift"
-    if {$code == 0} {
-        p "let gain_db = op1.gain_db"
-        p "let dm_pm_deg = 360"
-        p "let cm_pm_deg = 360"
-        p "let gbw_mhz = 1e6"
-    } else {
-        p "let gain_db = ac4.gain_db"
-        p "let dm_pm_deg = ac4.dm_pm_deg"
-        p "let cm_pm_deg = ac4.cm_pm_deg"
-        p "let gbw_mhz = ac4.gbw_mhz"
+    return [loop::wrap [list $name {*}$nets $cell]]
+}
+
+# net of a copy's port in an instance
+proc loop::net {map prefix port} {
+    if {[dict exists $map $port]} {
+        return [dict get $map $port]
+    }
+    return ${prefix}_$port
+}
+
+# double injection probe between a core output pair and its loaded outputs
+# Series voltage and shunt current, each split into differential and common
+# mode parts driven from the excitation nodes of one set.
+proc loop::probe {tag set dp dn op on} {
+    loop::emit "e${tag}_dp $dp ${tag}_xp vd$set 0 1"
+    loop::emit "e${tag}_cp ${tag}_xp ${tag}_mp vc$set 0 1"
+    loop::emit "v${tag}_p ${tag}_mp $op 0"
+    loop::emit "e${tag}_dn $dn ${tag}_xn vd$set 0 -1"
+    loop::emit "e${tag}_cn ${tag}_xn ${tag}_mn vc$set 0 1"
+    loop::emit "v${tag}_n ${tag}_mn $on 0"
+    loop::emit "g${tag}_dp 0 $op id$set 0 1"
+    loop::emit "g${tag}_cp 0 $op ic$set 0 1"
+    loop::emit "g${tag}_dn 0 $on id$set 0 -1"
+    loop::emit "g${tag}_cn 0 $on ic$set 0 1"
+}
+
+# alter lines from the present excitation to the wanted one
+proc loop::excite {sets wanted} {
+    variable excitation
+    foreach set $sets {
+        foreach source [list vvd$set vvc$set vid$set vic$set] {
+            set level [expr {$source in $wanted}]
+            if {![dict exists $excitation $source] || [dict get $excitation $source] != $level} {
+                loop::emit "alter $source ac = $level"
+                dict set excitation $source $level
+            }
+        }
+    }
+}
+
+proc loop::deck {root points} {
+    variable text
+    variable excitation
+    set text {}
+    set excitation {}
+    set cells [file join $root cells]
+
+    set low [loop::copy [file join $cells biquad_low.spice] biquad_low biquad_low_loop]
+    set high [loop::copy [file join $cells biquad_high.spice] biquad_high biquad_high_loop]
+    set replica [loop::copy [file join $cells replica.spice] replica replica_loop]
+
+    loop::emit "loop gain of every op-amp in the filter and the replica, double injection at its outputs"
+    loop::emit "* generated by benches/loop.tcl from the cells (make benches), not edited by hand"
+    loop::emit ".include cells/capbank.spice"
+    loop::emit ".include cells/capbank_wired.spice"
+    loop::emit ".include cells/window.spice"
+    loop::emit ""
+    loop::emit "* biquad_low, biquad_high and replica as drawn, op-amps split at their outputs"
+    foreach copy [list $low $high $replica] {
+        loop::emit ""
+        foreach line [dict get $copy lines] {
+            loop::emit $line
+        }
+    }
+
+    # probes: tag, set, nets of the core outputs, loaded outputs and virtual grounds
+    set probes {}
+    set codes [dict create c0 code c1 code c2 code c3 code c4 code c5 code]
+
+    foreach mode {narrow wide} wide {0 vdd} {
+        loop::emit ""
+        loop::emit "* $mode mode, source of 1 k a side, both sections, filter output load"
+        loop::emit "x${mode}_vcm vdd 0 ${mode}_vcm vcm"
+        loop::emit "x${mode}_bias vdd 0 ${mode}_vcm ${mode}_vbp ${mode}_vbn ${mode}_vbsink bias"
+        loop::emit "e${mode}_source ${mode}_source 0 vdd 0 0.5"
+        loop::emit "r${mode}_inp ${mode}_source ${mode}_inp 1k"
+        loop::emit "r${mode}_inn ${mode}_source ${mode}_inn 1k"
+        set common [dict merge $codes [dict create wide $wide vcm ${mode}_vcm \
+            vbp ${mode}_vbp vbn ${mode}_vbn vbsink ${mode}_vbsink vdd vdd vss 0]]
+        set set 0
+        foreach section {low high} from {in mid} to {mid out} {
+            set copy [set $section]
+            set prefix ${mode}_$section
+            set map [dict merge $common [dict create inp ${mode}_${from}p inn ${mode}_${from}n \
+                outp ${mode}_${to}p outn ${mode}_${to}n]]
+            loop::emit [loop::instance x$prefix biquad_${section}_loop [dict get $copy ports] $map $prefix]
+            foreach amp [dict get $copy amps] {
+                incr set
+                set nets {}
+                foreach port {dp dn outp outn inp inn} {
+                    lappend nets [loop::net $map $prefix [dict get $amp $port]]
+                }
+                lappend probes [list ${prefix}_[dict get $amp instance] $set integrator {*}$nets]
+            }
+        }
+        loop::emit "cw${mode}_midp ${mode}_midp 0 30f"
+        loop::emit "cw${mode}_midn ${mode}_midn 0 30f"
+        loop::emit "x${mode}_loadp ${mode}_outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
+        loop::emit "x${mode}_loadn ${mode}_outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
+        loop::emit "x${mode}_loadr ${mode}_outp ${mode}_outn 0 sky130_fd_pr__res_high_po w=1.41 l=216"
+    }
+
+    foreach phase {run reset} run {vdd 0} reset {0 vdd} set {1 2} {
+        set prefix ${phase}
+        loop::emit ""
+        loop::emit "* replica in its $phase phase, reference at mid-supply through 50 ohm, window as its load"
+        loop::emit "x${phase}_vcm vdd 0 ${phase}_vcm vcm"
+        loop::emit "x${phase}_bias vdd 0 ${phase}_vcm ${phase}_vbp ${phase}_vbn ${phase}_vbsink bias"
+        loop::emit "e${phase}_reference ${phase}_reference 0 vdd 0 0.5"
+        loop::emit "r${phase}_refp ${phase}_reference ${phase}_refp 50"
+        loop::emit "r${phase}_refn ${phase}_reference ${phase}_refn 50"
+        set map [dict merge $codes [dict create refp ${phase}_refp refn ${phase}_refn \
+            outp ${phase}_outp outn ${phase}_outn reset $reset run $run vcm ${phase}_vcm \
+            vbp ${phase}_vbp vbn ${phase}_vbn vbsink ${phase}_vbsink vdd vdd vss 0]]
+        loop::emit [loop::instance x${phase}_replica replica_loop [dict get $replica ports] $map ${phase}_replica]
+        loop::emit [loop::plain x${phase}_window [file join $cells window.spice] window \
+            [dict create outp ${phase}_outp outn ${phase}_outn refp ${phase}_refp refn ${phase}_refn \
+            reset $reset run $run strobe 0 above ${phase}_above below ${phase}_below \
+            vbp ${phase}_vbp vbn ${phase}_vbn vdd vdd vss 0]]
+        if {$phase eq "run"} {
+            loop::emit "* the integrator has no differential path at dc, so an inductor holds the"
+            loop::emit "* outputs together for the operating point (6 megohm at 1 mhz)"
+            loop::emit "lrun_hold ${phase}_outp ${phase}_outn 1"
+        }
+        foreach amp [dict get $replica amps] {
+            set nets {}
+            foreach port {dp dn outp outn inp inn} {
+                lappend nets [loop::net $map ${phase}_replica [dict get $amp $port]]
+            }
+            lappend probes [list ${phase}_replica_[dict get $amp instance] $set $phase {*}$nets]
+        }
+    }
+
+    loop::emit ""
+    loop::emit "* open-loop dc gain: the inputs follow the output error, which holds the"
+    loop::emit "* outputs 100 mv apart with an input of 100 mv over the gain"
+    loop::emit "xgain_vcm vdd 0 gain_vcm vcm"
+    loop::emit "xgain_bias vdd 0 gain_vcm gain_vbp gain_vbn gain_vbsink bias"
+    loop::emit "egain_vt gain_vt 0 vdd 0 \{7/30\}"
+    loop::emit "egain_p gain_inp gain_vt value=\{-0.5*v(gain_error)\}"
+    loop::emit "egain_n gain_inn gain_vt value=\{0.5*v(gain_error)\}"
+    loop::emit "vgain_supply vdd gain_vdd 0"
+    loop::emit "xgain gain_inp gain_inn gain_outp gain_outn gain_vcm gain_vbp gain_vbn gain_vdd 0 opamp"
+    loop::emit "egain_error gain_error 0 value=\{v(gain_outp)-v(gain_outn)-0.1\}"
+
+    set sets {}
+    foreach probe $probes {
+        set set [lindex $probe 1]
+        if {$set ni $sets} {
+            lappend sets $set
+        }
+    }
+    set sets [lsort -integer $sets]
+
+    loop::emit ""
+    loop::emit "* supply, code and excitation"
+    loop::emit "* Each set drives at most one probe of any circuit, because two probes"
+    loop::emit "* excited at once in one chain corrupt both readings."
+    loop::emit "vsupply vdd 0 \{vdd\}"
+    loop::emit "ecode code 0 vdd 0 0"
+    foreach set $sets {
+        loop::emit "vvd$set vd$set 0 dc 0 ac 0"
+        loop::emit "vvc$set vc$set 0 dc 0 ac 0"
+        loop::emit "vid$set id$set 0 dc 0 ac 0"
+        loop::emit "vic$set ic$set 0 dc 0 ac 0"
+        foreach source [list vvd$set vvc$set vid$set vic$set] {
+            dict set excitation $source 0
+        }
     }
     foreach probe $probes {
-        lassign $probe tag set
-        set first ac[expr {$plot + ($set == 1 ? 1 : 3)}]
-        set second ac[expr {$plot + ($set == 1 ? 2 : 4)}]
-        foreach mode {dm cm} {
-            if {$mode eq "dm"} {
-                p "let tv = -($first.v(${tag}dp)-$first.v(${tag}dn))/($first.v(${tag}op)-$first.v(${tag}on))"
-                p "let ix = ($second.i(v${tag}p)-$second.i(v${tag}n))/2"
-            } else {
-                p "let tv = -($second.v(${tag}dp)+$second.v(${tag}dn))/($second.v(${tag}op)+$second.v(${tag}on))"
-                p "let ix = ($first.i(v${tag}p)+$first.i(v${tag}n))/2"
-            }
-            p "let ti = -ix/(ix+1)"
-            p "let loop = (tv*ti-1)/(tv+ti+2)"
-            p "let gain = db(loop)"
-            p "let phase = 180/pi*ph(loop)"
-            p "meas ac fu when gain=0 fall=last"
-            p "meas ac pu find phase at=fu"
-            p "let pm = 180-abs(pu)"
-            p "echo $mode ${tag}_$code \$&fu \$&pm"
-            p "if pm < ${mode}_pm_deg"
-            p "  let ${mode}_pm_deg = pm"
-            p "end"
-            if {$mode eq "dm" && ![string match *reset* $tag]} {
-                p "if fu/1e6 < gbw_mhz"
-                p "  let gbw_mhz = fu/1e6"
-                p "end"
+        lassign $probe tag set kind dp dn op on
+        loop::emit ""
+        loop::emit "* probe $tag"
+        loop::probe $tag $set $dp $dn $op $on
+    }
+
+    loop::emit ""
+    loop::emit ".control"
+    set saves {}
+    foreach probe $probes {
+        lassign $probe tag set kind dp dn op on vgp vgn
+        lappend saves $dp $dn $op $on "i(v${tag}_p)" "i(v${tag}_n)" $vgp $vgn
+    }
+    lappend saves gain_error "i(vgain_supply)"
+    loop::emit "save [join [lsort -unique $saves]]"
+    loop::emit "op"
+    loop::emit ""
+    loop::emit "* virtual grounds"
+    set names {}
+    foreach probe $probes {
+        lassign $probe tag set kind dp dn op on vgp vgn
+        foreach side {p n} node [list $vgp $vgn] {
+            loop::emit "let vg_${tag}_${side}_v = v($node)"
+            lappend names vg_${tag}_${side}_v
+        }
+    }
+    loop::emit "print [join $names]"
+    loop::emit "let vg_min_v = [lindex $names 0]"
+    loop::emit "let vg_max_v = [lindex $names 0]"
+    foreach name [lrange $names 1 end] {
+        loop::emit "if $name < vg_min_v"
+        loop::emit "  let vg_min_v = $name"
+        loop::emit "end"
+        loop::emit "if $name > vg_max_v"
+        loop::emit "  let vg_max_v = $name"
+        loop::emit "end"
+    }
+    loop::emit "print vg_min_v vg_max_v"
+    loop::emit "let gain_db = 20*log10(abs(0.1/v(gain_error)))"
+    loop::emit "let opamp_ua = 1e6*i(vgain_supply)"
+    loop::emit "print gain_db opamp_ua"
+
+    # two sweeps per set and code: differential voltage with common-mode
+    # current, then common-mode voltage with differential current
+    set plot 0
+    set plots {}
+    foreach code {0 63} gain {0 1} {
+        loop::emit ""
+        loop::emit "* code $code"
+        loop::emit "alter @ecode\[gain\] = $gain"
+        foreach set $sets {
+            loop::excite $sets [list vvd$set vic$set]
+            loop::emit "ac dec $points 1meg 3g"
+            loop::excite $sets [list vvc$set vid$set]
+            loop::emit "ac dec $points 1meg 3g"
+            dict set plots $code $set [list ac[expr {$plot + 1}] ac[expr {$plot + 2}]]
+            incr plot 2
+        }
+    }
+
+    loop::emit ""
+    loop::emit "* loop gain t = (tv ti - 1)/(tv + ti + 2) from the two injections"
+    loop::emit "* gbw_mhz leaves out the reset phase, which has no integrator to shift"
+    loop::emit "let gain_db = op1.gain_db"
+    loop::emit "let dm_pm_deg = 360"
+    loop::emit "let cm_pm_deg = 360"
+    loop::emit "let gbw_mhz = 1e6"
+    foreach code {0 63} {
+        foreach probe $probes {
+            lassign $probe tag set kind dp dn op on
+            lassign [dict get $plots $code $set] first second
+            foreach mode {dm cm} {
+                if {$mode eq "dm"} {
+                    loop::emit "let tv = -($first.v($dp)-$first.v($dn))/($first.v($op)-$first.v($on))"
+                    loop::emit "let ix = ($second.i(v${tag}_p)-$second.i(v${tag}_n))/2"
+                } else {
+                    loop::emit "let tv = -($second.v($dp)+$second.v($dn))/($second.v($op)+$second.v($on))"
+                    loop::emit "let ix = ($first.i(v${tag}_p)+$first.i(v${tag}_n))/2"
+                }
+                loop::emit "let ti = -ix/(ix+1)"
+                loop::emit "let loop = (tv*ti-1)/(tv+ti+2)"
+                loop::emit "let gain = db(loop)"
+                loop::emit "let phase = 180/pi*ph(loop)"
+                loop::emit "meas ac fu when gain=0 fall=last"
+                loop::emit "meas ac pu find phase at=fu"
+                loop::emit "let pm = 180-abs(pu)"
+                loop::emit "echo $mode ${tag}_$code \$&fu \$&pm"
+                loop::emit "if pm < ${mode}_pm_deg"
+                loop::emit "  let ${mode}_pm_deg = pm"
+                loop::emit "end"
+                if {$mode eq "dm" && $kind ne "reset"} {
+                    loop::emit "if fu/1e6 < gbw_mhz"
+                    loop::emit "  let gbw_mhz = fu/1e6"
+                    loop::emit "end"
+                }
             }
         }
     }
-    incr plot 4
+    loop::emit "print dm_pm_deg cm_pm_deg gbw_mhz gain_db"
+    loop::emit ".endc"
+    loop::emit ".end"
+    return [join $text \n]
 }
-p "print dm_pm_deg cm_pm_deg gbw_mhz gain_db"
-p ".endc"
-p ".end"
-close $out
+
+# the copies that a loop deck holds, for loop::check
+proc loop::cells {root} {
+    set cells [file join $root cells]
+    return [list \
+        [file join $cells biquad_low.spice] biquad_low biquad_low_loop \
+        [file join $cells biquad_high.spice] biquad_high biquad_high_loop \
+        [file join $cells replica.spice] replica replica_loop]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh benches/loop.tcl DECK POINTS_PER_DECADE"
+        exit 2
+    }
+    lassign $argv deck points
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set content [loop::deck $root $points]
+    set channel [open $deck w]
+    puts $channel $content
+    close $channel
+    loop::check $deck [loop::cells $root]
+}

@@ -60,12 +60,12 @@ xp6a outp po vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=38 as=1.16 ad=1.16 ps=8
 xp6b outn po vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=38 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * miller compensation
-xrza1 outp za1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5 ; 3.07k, zero between the loaded second pole and the fold pole
-xrza2 za1 za vss sky130_fd_pr__res_high_po w=1.41 l=3.4
+xrza1 outp za1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5 ; 3.34k, zero between the loaded second pole and the fold pole
+xrza2 za1 za vss sky130_fd_pr__res_high_po w=1.41 l=4.6 ; longer raises the gbw under the output load and lowers the replica margin
 xrzb1 outn zb1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-xrzb2 zb1 zb vss sky130_fd_pr__res_high_po w=1.41 l=3.4
-xcca za d1a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 ; 0.23 pf
-xccb zb d1b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xrzb2 zb1 zb vss sky130_fd_pr__res_high_po w=1.41 l=4.6
+xcca za d1a sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 ; 0.24 pf
+xccb zb d1b sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 
 * common-mode feedback
 xn9 cs nl vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -81,6 +81,14 @@ xn10 m10 cmc vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 m=5 as=0.957 ad=0.957 ps=
 * below the top sources, which lifts the second-stage gates
 xsua cmc inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; nanoamps at 0.5 v, microamps above 0.8 v
 xsub cmc inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the pair also loses its current when the supply is too low for its tail
+* source, whatever the inputs. The sinks then hold the outputs at vdd, the
+* feedback lifts the virtual grounds and keeps the pair off, which on a slow
+* ramp latched or relaxed until 1.6 v at slow_cold. xsd conducts only while
+* the tail node sits near vdd, and its mirror pulls the cmfb node down too.
+xsd kick pb tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; nanoamps while the tail source keeps 0.3 v
+xkd kick kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkm cmc kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; up to 20u, since a larger mirror rings the cmfb as the pair comes alive
 .ends
 
 .subckt opamp_sense outp outn sense vss
@@ -104,6 +112,6 @@ xrsb7 rsb_6 rsb_7 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 xrsb8 rsb_7 rsb_8 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 xrsb9 rsb_8 rsb_9 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 xrsb10 rsb_9 sense vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-xcsa outp sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; keeps the sensing flat past the cmfb crossover
-xcsb outn sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcsa outp sense sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; keeps the sensing flat past the cmfb crossover
+xcsb outn sense sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends
