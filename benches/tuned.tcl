@@ -39,12 +39,18 @@ proc simulate {deck log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
+    check_log [file tail $deck] $text
+    return $text
+}
+
+# ngspice goes on without the controller when d_cosim cannot load it, and
+# the code then never moves, so that message fails the run too
+proc check_log {deck text} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
-            error "tuned: [file tail $deck]: $line"
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small|no such vector|failed to load} $line]} {
+            error "tuned: $deck: $line"
         }
     }
-    return $text
 }
 
 # the settled code from the loop deck's log

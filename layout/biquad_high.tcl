@@ -1627,6 +1627,9 @@ proc draw_opamp {} {
         xn5  {w 13 l 0.2 nf 3}
         xp6  {w 4 l 0.5 nf 38}
         xsu  {w 1 l 1}
+        xsd  {w 2 l 0.5}
+        xkd  {w 1 l 1}
+        xkm  {w 1 l 1 nf 4}
         xn7  {w 8 l 0.5}
         xn8  {w 8 l 0.5}
         xn9  {w 8 l 0.5 nf 2}
@@ -1646,10 +1649,10 @@ proc draw_opamp {} {
         xnw  {w 16 l 2}
         xpo  {w 4 l 0.5}
         xrz1 {w 1.41 l 7.5}
-        xrz2 {w 1.41 l 3.4}
-        xcc  {w 10.6 l 10.6}
+        xrz2 {w 1.41 l 4.6}
+        xcc  {w 10.9 l 10.9}
         xrs  {w 1.41 l 7.5 n 10}
-        xcs  {w 8 l 8}
+        xcs  {w 4 l 4}
     }
     foreach name [dict keys $size] {
         foreach key {w l nf n} { set $key.$name [opamp::size $size $name $key] }
@@ -1783,10 +1786,11 @@ proc draw_opamp {} {
     lassign $centres cxp4 cxpt
     lassign [opamp::pack $west [list [mos_half ${l.xp10} ${nf.xp10}] [mos_half ${l.xpo} 1] [mos_half ${l.xpv} 1]]] centres
     lassign $centres cxp10 cxpo cxpv
-    lassign [opamp::pack $west [list [mos_half ${l.xpb} 1] [mos_half ${l.xpl} 1] [mos_half ${l.xpc} 1]]] centres
-    lassign $centres cxpb cxpl cxpc
+    lassign [opamp::pack $west [list [mos_half ${l.xpb} 1] [mos_half ${l.xpl} 1] [mos_half ${l.xpc} 1] \
+        [mos_half ${l.xsd} 1]]] centres
+    lassign $centres cxpb cxpl cxpc cxsd
     set strap [expr {0.25 + ${w.xp4} + 1.31}]
-    foreach name {xpt xp10 xpb xpl xpo} {
+    foreach name {xpt xp10 xpb xpl xpo xsd} {
         if {[set w.$name] > ${w.xp4}} { error "$name is wider than the top sources' row" }
     }
 
@@ -1824,7 +1828,7 @@ proc draw_opamp {} {
     opamp::bus $pv {1} 2.0 [list $xno]
     via $xno 2.0 via2_small via3_landing
 
-    # b row west: pb diode, nl and vcn sources
+    # b row west: pb diode, nl and vcn sources, tail detector
     opamp::mirror 1
     set pb [opamp::axis_pmos xpb $cxpb ${w.xpb} ${l.xpb} 1 $strap]
     set xs [lindex [dict get $pb strips] 1]
@@ -1839,6 +1843,19 @@ proc draw_opamp {} {
     opamp::bus $pc {1} 1.6
     opamp::riser $xvcnb 1.6 $lvcn
 
+    # tail detector
+    set sd [opamp::mos xsd p $cxsd [expr {0.25 + ${w.xsd} + 1.31}] ${w.xsd} ${l.xsd} 1 viagb 100]
+    opamp::fill $sd $strap
+    set dpad [dict get $sd padin]
+    rect m1 [expr {[lindex [dict get $sd fingers] 0] - 0.145}] [expr {$dpad - 0.115}] \
+        [lindex [dict get $pc fingers] 0] [expr {$dpad + 0.115}]
+    lassign [dict get $sd strips] xkick xs
+    set dkick [dict get $sd dc]
+    via $xs $dkick via1_narrow
+    vwire m2 $xs $dkick $dtail
+    hwire m2 $dtail $xs $cxpt 0.38
+    via $xkick $dkick via1_narrow
+
     opamp::mirror -1
     rect m1 [expr {[lindex [dict get $pc fingers] 0] - 0.23}] -0.88 43.5 0.88
 
@@ -1850,8 +1867,9 @@ proc draw_opamp {} {
         [mos_half ${l.xc10} ${nf.xc10}] [mos_half ${l.xn10} ${nf.xn10}]]] centres
     lassign $centres cxn78 cxn9 cxc10 cxn10
     lassign [opamp::pack $west [list [mos_half ${l.xnb} 1] [mos_half ${l.xnl} 1] \
-        [mos_half ${l.xcl} 1] [mos_half ${l.xcb} 1] [mos_half ${l.xcy} 1]]] centres
-    lassign $centres cxnb cxnl cxcl cxcb cxcy
+        [mos_half ${l.xcl} 1] [mos_half ${l.xcb} 1] [mos_half ${l.xcy} 1] \
+        [mos_half ${l.xkd} 1] [mos_half ${l.xkm} ${nf.xkm}]]] centres
+    lassign $centres cxnb cxnl cxcl cxcb cxcy cxkd cxkm
     set cxnvw [expr {1.8 + [mos_half ${l.xnv} 2]}]
     set dfa [expr {$d1 - 1.0}]
     set dfold [expr {$d1 - 2.4}]
@@ -1957,7 +1975,8 @@ proc draw_opamp {} {
     hwire m2 $lcmc $xcmc $xs
     hwire m2 $lnl $xnl [dict get $n9 x2]
 
-    # band 1 b west: pb source, nl and vcn generators, the no and po mirror
+    # band 1 b west: pb source, nl and vcn generators, the no and po mirror,
+    # the kick diode and its mirror
     opamp::mirror 1
     set nb [opamp::mos xnb n $cxnb $d1 ${w.xnb} ${l.xnb} 1 viagb 100]
     opamp::tie $nb {0}
@@ -1996,6 +2015,28 @@ proc draw_opamp {} {
     set dcy [expr {[dict get $cy din] + ${w.xcy} / 2.0}]
     opamp::bus $cy {1} $dcy [list [lindex [dict get $cb strips] 0]]
     opamp::bus $cb {0} $dcy
+
+    # kick diode and its mirror onto cmc
+    set kd [opamp::mos xkd n $cxkd $d1 ${w.xkd} ${l.xkd} 1 viagb 100]
+    opamp::tie $kd {0}
+    opamp::gates $kd
+    set xg [lindex [dict get $kd fingers] 0]
+    set dg [opamp::gatevia $kd $xg]
+    set xs [lindex [dict get $kd strips] 1]
+    set dmid [dict get $kd dc]
+    opamp::bus $kd {1} $dmid
+    vwire m2 $xs $dg $dmid
+    hwire m2 $dg $xg $xs
+    hwire m2 $dkick $xg $xkick 0.38
+    opamp::riser $xg $dkick $dg
+    set km [opamp::mos xkm n $cxkm $d1 ${w.xkm} ${l.xkm} ${nf.xkm} viagb 100]
+    opamp::tie $km [opamp::even ${nf.xkm}]
+    opamp::gates $km
+    rect m1 [lindex [dict get $km fingers] end] [expr {[dict get $km padin] - 0.115}] \
+        $xg [expr {[dict get $km padin] + 0.115}]
+    set dmid [dict get $km dc]
+    opamp::bus $km [opamp::odd ${nf.xkm}] $dmid
+    opamp::riser [lindex [dict get $km strips] end-1] $lcmc $dmid
     hwire m2 $lnl $xnl [lindex [dict get $nl fingers] 0]
     hwire m2 $lvcn $xvcn [lindex [dict get $cl fingers] 0]
 
@@ -2016,7 +2057,8 @@ proc draw_opamp {} {
     via $xpo $dmid via2_small via3_landing
 
     # band 2, miller network: zero resistor halves beside the outp riser,
-    # capacitor bottom plate on d1a straight below the cascode
+    # capacitor bottom plate on d1a straight below the cascode, and the sense
+    # capacitor level with its outer edge for a short lead to the output bus
     foreach s {-1 1} tag {a b} {
         opamp::mirror $s
         set r1 [opamp::res xrz1$tag [expr {57.27 - 1.27}] [expr {$d2 + ${l.xrz1} / 2.0 + 2.645}] ${w.xrz1} ${l.xrz1} 1 viagt 100]
@@ -2038,7 +2080,7 @@ proc draw_opamp {} {
         via $xr2 [dict get $r2 padin] via1_narrow via2_small via3_landing
         hwire m4 [dict get $r2 padin] [expr {$tx2 - 0.5}] $xr2 0.4
 
-        set cs [opamp::mim xcs$tag [expr {$px1 - 1.16 - ${w.xcs} / 2.0 - 0.93}] [expr {$d2 + ${l.xcs} / 2.0 + 0.2}] ${w.xcs} ${l.xcs}]
+        set cs [opamp::mim xcs$tag [expr {$px1 - 1.16 - ${w.xcs} / 2.0 - 0.93}] [expr {$d2 + max(${l.xcc}, ${l.xcs}) - ${l.xcs} / 2.0 + 0.2}] ${w.xcs} ${l.xcs}]
         lassign [dict get $cs plate] sx1 sd1 sx2 sd2
         set dsense [expr {($sd1 + $sd2) / 2.0}]
         hwire m3 $dsense $xsense $sx1 0.4

@@ -5,6 +5,18 @@ set tuned_library 1
 source [file join [file dirname [file normalize [info script]]] .. benches tuned.tcl]
 
 # known answer, as ngspice prints it among other lines
+test clean-log {a log without errors passes} -body {
+    check_log tuned_loop.sp "final_code = 26\nngspice-45 done"
+} -result {}
+
+test controller-missing {a controller that does not load fails} -body {
+    check_log tuned_loop.sp "Instance: actrl   Message: d_cosim failed to load simulation binary tuning_ctrl_cosim.so.\nfinal_code = 0"
+} -returnCodes error -match glob -result {*failed to load*}
+
+test aborted {an aborted simulation fails} -body {
+    check_log tuned_sweep.sp "doAnalyses: TRAN:  Timestep too small"
+} -returnCodes error -match glob -result {*Timestep too small*}
+
 test known-answer {code from the loop log} -body {
     final_code "No. of Data Rows : 15407\nfinal_code = 2.5000000000e+01\nNote: done\n"
 } -result 25
