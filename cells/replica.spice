@@ -191,6 +191,15 @@ xkresetn10 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=
 xsresetsinkp resetfootp resetsink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 ; few mv at 240 ua
 xsresetsinkn resetfootn resetsink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
+* output snubbers
+* Lightly loaded in run, the replica crossed over near 650 MHz among the fold
+* poles (55 degrees at ss, 1.98 V, -40 C). A plain load capacitor took the
+* margin from the reset phase instead, so it sits behind a resistor.
+xsnubrp outp snubp vss sky130_fd_pr__res_high_po w=1.41 l=6 ; about 1.7k, resistive at the run crossover
+xsnubcp snubp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pf, near the sections' own output load
+xsnubrn outn snubn vss sky130_fd_pr__res_high_po w=1.41 l=6
+xsnubcn snubn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * estimated wiring
 cwrefp refp vss 10f
 cwrefn refn vss 10f
