@@ -168,26 +168,33 @@ xrresetn2_1 outn resetn2_1 vss sky130_fd_pr__res_high_po w=1.41 l=7.23
 xrresetn2_2 resetn2_1 resetn vss sky130_fd_pr__res_high_po w=1.41 l=7.23
 xsresetp resetp reseton inn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; small against the reset resistor
 xsresetn resetn reseton inp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xkresetp1 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; ten convention devices for a 2k path
-xkresetp2 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp3 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp4 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp5 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp6 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp7 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp8 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp9 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetp10 inn vbsink resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn1 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn2 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn3 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn4 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn5 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn6 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn7 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn8 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn9 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xkresetn10 inp vbsink resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* reset sink bias from vbp
+* The reset sinks follow the op-amp's load current (vbp), not vbsink, so they
+* never take more than its output stage can source. On vbsink they took all of
+* it near 1.43 V of a slow supply ramp at slow_cold, and the replica rang.
+xpresetbias resetbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 8:3 gives 24u a unit at tt with the sinks' lower drain voltage
+xnresetbias resetbias resetbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp1 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; ten convention devices for a 2k path
+xkresetp2 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp3 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp4 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp5 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp6 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp7 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp8 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp9 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetp10 inn resetbias resetfootp vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn1 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn2 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn3 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn4 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn5 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn6 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn7 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn8 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn9 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xkresetn10 inp resetbias resetfootn vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsresetsinkp resetfootp resetsink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58 ; few mv at 240 ua
 xsresetsinkn resetfootn resetsink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
