@@ -57,6 +57,42 @@ Replica loop bench had no DC path
    needed source stepping. The loop bench adds a 1 H inductor between the
    replica outputs, which is open above a few kilohertz.
 
+Margin read on circuits that were not built
+   The first loop bench wrote its own section and replica netlists without
+   the lead resistors and with its own loads, and read 60.6 degrees at
+   slow_cold. Generated from the cells, with the filter's output load and
+   the following section, the worst configuration was op-amp 1 of
+   biquad_high at code 63, with 65.0 degrees at fast_cold before the
+   compensation was reset.
+
+Replica loop flat near 0 dB
+   With a light load the zero of the nulling resistor lies below the
+   crossover, so the replica's loop gain in run stayed between 0 and 5 dB
+   from 200 MHz to 1 GHz and crossed among the fold poles. Its margin moved
+   by several degrees for 3% of the resistor. The nulling resistor and the
+   Miller capacitor are now set for the replica and the loaded sections
+   together (3.34 k, 0.24 pF).
+
+GBW lost to the drawn unit cell
+   The extracted unit cell puts 1.2 fF a unit from its bottom plate on the
+   virtual ground, about 150 fF a bank. The feedback factor fell and the
+   crossover of op-amp 1 of biquad_high dropped by about 9%, to 249 MHz at
+   tt and 171 MHz at slow_hot with the earlier compensation. The Miller
+   capacitor, the nulling resistor and a smaller CMFB sense capacitor bring
+   it back to 268 and 181 MHz.
+
+Outputs held at the supply on a slow ramp
+   On a 1 ms ramp at slow_cold the input pair's tail source runs out of
+   headroom near 1.23 V. The fold sinks then pull the first stage down, the
+   outputs go to VDD, the feedback lifts the virtual grounds and the pair
+   stays off. The CMFB can move its share of the sinks by only 12 uA a side
+   against the 40 uA that the pair no longer brings. The cell-based bench
+   held the outputs at VDD until 1.58 V, and the earlier generated sections
+   relaxed between this state and the start-up devices with a period near
+   1 us. A PMOS on the tail node, gated by the tail source's own bias, now
+   conducts only while the tail node sits near VDD, and its mirror pulls the
+   CMFB node down at any supply.
+
 Comparator
 ----------
 
@@ -160,6 +196,25 @@ Loop bench kept an old copy of the replica
    generator now writes the cell's own sinks, trim and reset path, and the
    level is 0.487 V.
 
+Replica rang in reset on a slow ramp
+   Held in reset on a 1 ms ramp at slow_cold, the replica op-amp's output
+   loads sourced about 170 uA at 1.43 V while the reset sinks, biased from
+   vbsink, took about 178 uA. The second-stage NMOS was then off, the Miller
+   loop lost its second pole, and the outputs rang differentially at about
+   33 MHz for several microseconds (21.8 mV on the common-mode swing
+   figure). The reset sinks now take their bias from vbp through a small
+   mirror, so they follow the op-amp's own load current and never take all
+   of it.
+
+Replica crossed over among the fold poles
+   With only the window's inputs on its outputs, the replica in run crossed
+   over near 650 MHz, and at ss with 1.98 V and -40 C its margin was 55
+   degrees. A plain 0.5 pF load capacitor brought the run phase to 63
+   degrees but took the reset phase at ss, 1.62 V, -40 C with low
+   resistors from 63 to 54 degrees. Each output now carries 1 pF behind
+   about 1.7 k, which gives 71 degrees in run at the first crossing and 66
+   in reset at the second.
+
 Window bench
 ------------
 
@@ -192,6 +247,17 @@ Reset test without an edge
    An Icarus bench declared ``logic rst_n = 0``, which makes no edge, so the
    asynchronous reset never fired and the outputs stayed unknown until the
    first clock. The reset must be driven in an initial block.
+
+Tuned bench passed without the controller
+   When the controller library had not been built, d_cosim failed to load
+   it and ngspice went on. The code stayed put, and the tuned bench printed
+   a settle count that met its row. The bench now fails on that message.
+
+Controller fault removed the layout
+   The fault that reverses the controller's direction rebuilds the library
+   with ``make cosim``, whose recipe also deleted build/layout. The fault's
+   copy then had no unit cell layout and every tuned run gave no value, so
+   CI failed. The recipe now removes the library's own folder only.
 
 Biquads
 -------
