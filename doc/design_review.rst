@@ -227,7 +227,9 @@ with the drawn biquad_high. Figures name the run that made them.
        stage instead of two; the controller fault aimed at the tuned centre;
        the two configurations run side by side. No row, corner or sample
        was dropped.
-     - CI_TIME
+     - CI run of commit 2740081 on a clean clone: 2345 s (39 minutes) on
+       8 cores, with the cell-built loop bench and the slow-ramp bench
+       (five corners each) added since the 68 minutes
    * - RV7
      - The tuned centre follows the RC corner (slow corners near the
        window's lower edge, fast ones near its upper edge), because the

@@ -202,9 +202,14 @@ Replica rang in reset on a slow ramp
    vbsink, took about 178 uA. The second-stage NMOS was then off, the Miller
    loop lost its second pole, and the outputs rang differentially at about
    33 MHz for several microseconds (21.8 mV on the common-mode swing
-   figure). The reset sinks now take their bias from vbp through a small
-   mirror, so they follow the op-amp's own load current and never take all
-   of it.
+   figure). The reset sinks now take their bias from a mirror of vbp
+   (eight vbp devices into three sink units), so they follow the op-amp's
+   own load current, and the output NMOS keeps at least a fifth of it at
+   every corner from 1.24 V up. In reset the virtual grounds sit 46 to
+   51 mV higher at the cold 1.62 V corners (0.458 V at slow_cold) and within
+   25 mV of their old level elsewhere. The mirror draws about 78 uA at tt.
+   The output snubbers alone also damp the ring on this bench, but they
+   leave the output NMOS cut off over that range of supply.
 
 Replica crossed over among the fold poles
    With only the window's inputs on its outputs, the replica in run crossed

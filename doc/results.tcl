@@ -13,6 +13,7 @@ namespace eval results {
         whole "extracted biquad_high and unit cell, other blocks schematic"
         powerup "extracted biquad_high and unit cell, other blocks schematic"
         startup "extracted biquad_high and unit cell, other blocks schematic"
+        startup_slow "extracted biquad_high and unit cell, other blocks schematic"
         array "extracted unit cell, replica and window schematic"
         window "schematic"
         loop "schematic op-amps and sections with the extracted unit cell"
