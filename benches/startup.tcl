@@ -14,12 +14,13 @@ proc cell {name cell map} {
 set codes [dict create c0 0 c1 0 c2 0 c3 0 c4 0]
 
 # op-amp outputs, as seen from the top
-# Op-amp 2 of biquad_high is left out, because the drawn block names none of
-# its inner nets.
+# The drawn biquad_high keeps o2p and o2n as labelled nets, so op-amp 2 is
+# watched through its extraction too.
 set amps {
     low1 midp midn
     low2 xlow.o2p xlow.o2n
     high1 outp outn
+    high2 xhigh.o2p xhigh.o2n
     replica stepp stepn
 }
 

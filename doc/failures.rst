@@ -93,6 +93,12 @@ Outputs held at the supply on a slow ramp
    conducts only while the tail node sits near VDD, and its mirror pulls the
    CMFB node down at any supply.
 
+Start-up benches watched three of the four section op-amps
+   The generated start-up decks left out op-amp 2 of biquad_high on the
+   belief that the extracted block names no inner net. Its outputs o2p and
+   o2n are labelled in the layout and keep their names in the extraction,
+   so the decks now watch all four section op-amps and the replica.
+
 Comparator
 ----------
 
