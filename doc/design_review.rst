@@ -229,7 +229,9 @@ with the drawn biquad_high. Figures name the run that made them.
        was dropped.
      - CI run of commit 2740081 on a clean clone: 2345 s (39 minutes) on
        8 cores, with the cell-built loop bench and the slow-ramp bench
-       (five corners each) added since the 68 minutes
+       (five corners each) added since the 68 minutes. The run of commit
+       80ab8c1, with the same benches, took 2816 s (47 minutes) with every
+       job 25 to 40% slower, so the 45 minutes are not held with margin
    * - RV7
      - The tuned centre follows the RC corner (slow corners near the
        window's lower edge, fast ones near its upper edge), because the
