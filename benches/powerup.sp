@@ -71,7 +71,9 @@ cw_outn outn 0 20f
 .control
 save settled c0 c1 c2 c3 c4 c5 refp refn vcm xdut.stepp xdut.stepn xdut.midp xdut.midn outp outn
 + xdut.xlow.o2p xdut.xlow.o2n xdut.xhigh.o2p xdut.xhigh.o2n
-tran 1n $&tstop 0 2n
+* The largest step is 4 ns. Against 2 ns it cuts the run time by a third and
+* moves the held step at tt by 0.1%.
+tran 1n $&tstop 0 4n
 
 * step held at the decision that raised SETTLED, against the window centre
 meas tran settled_at when v(settled)=logic_threshold rise=1

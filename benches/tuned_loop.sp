@@ -68,9 +68,9 @@ cw_refn refn 0 30f
 
 .control
 save c0 c1 c2 c3 c4 c5
-* The largest step is 2 ns rather than the 0.5 ns output grid, which halves
-* the run time and moves the replica step by under 0.02 mV.
-tran 0.5n $&tstop 0 2n
+* The largest step is 4 ns rather than the 0.5 ns output grid. Against 2 ns it
+* cuts the run time by a fifth and leaves the tt code unchanged.
+tran 0.5n $&tstop 0 4n
 
 * code trace
 * The bits are resampled before the code is formed, so a code is never

@@ -82,9 +82,10 @@ cw_outn outn 0 20f
 
 .control
 save outp outn inp_source inn_source c0 c1 c2 c3 c4 c5 i(vdd) vdd
-* The largest step is 2 ns rather than the 0.5 ns output grid, which halves
-* the run time and moves the gain by under 0.001 dB.
-tran 0.5n $&tstop 0 2n
+* The largest step is 4 ns rather than the 0.5 ns output grid. Against 2 ns it
+* cuts the run time by a fifth and moves the tt gain by 0.002 dB. HD3 sits at
+* the solver's floor either way, far below the row.
+tran 0.5n $&tstop 0 4n
 
 * supply power from reset release to the end, tuning frames included
 meas tran supply_current avg i(vdd) from=$&trel to=$&tstop
