@@ -22,7 +22,7 @@ $(COSIM_LIB): $(RTL)
 
 # generated benches, committed with their generators
 benches:
-	tclsh benches/loop.tcl benches/loop.sp 10
+	tclsh benches/loop.tcl benches 10
 	tclsh benches/startup.tcl benches/startup.sp benches/startup_slow.sp
 
 # the filter tuning itself at typical, then its response
@@ -86,6 +86,7 @@ unit:
 	tclsh tests/stability.test
 	tclsh tests/merge.test
 	tclsh tests/loop.test
+	tclsh tests/loop_run.test
 	tclsh tests/startup.test
 
 # the drawn block's configuration runs beside the filter's, on two cores
