@@ -88,6 +88,8 @@ unit:
 	tclsh tests/loop.test
 	tclsh tests/loop_run.test
 	tclsh tests/startup.test
+	tclsh tests/logic.test
+	tclsh tests/flow.test
 
 # the drawn block's configuration runs beside the filter's, on two cores
 test: cosim extract unit

@@ -115,9 +115,29 @@ op-amps. `make crossings` runs the short benches once at the crossings of
 the specified ranges that the five corners do not hold (outside CI), and
 the design review (doc/design_review.rst) records what each crossing gave.
 
+The controller has three benches of its own, all command benches in
+`signoff/if_filter.toml` that run once with no analog corner:
+
+| bench | what it runs | figures |
+|---|---|---|
+| logic | `benches/logic_tb.sv` in Icarus: tuning_ctrl with forced ABOVE and BELOW, then against the real-number replica at the typical, slowest (1.384) and fastest (0.695) RC | failures, checks, settle cycles and final code at each RC |
+| reset | `benches/reset_tb.sv` in Icarus: tuning_ctrl from all-X registers and inputs through reset and four frames | unknown_outputs |
+| flow | the stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) on `flow/config.mk`, then `flow/sta.tcl` once at each corner | violations (routing, antenna and KLayout DRC), setup_slack_ns at ss 100 C 1.60 V, hold_slack_ns at ff -40 C 1.95 V |
+
+The logic bench checks every output in both halves of every cycle against
+the frame and the expected code, and adds named checks for the reset value,
+each direction, saturation at 0 and 63, the stop at the first hold, no stop
+with both inputs set, a code that never moves after SETTLED, and SETTLED
+within 160 cycles at each RC. The flow writes everything under `build/flow`
+and runs single-threaded unless NUM_CORES is set. Its SDC derates cell and
+net delays by 5% early and late. Each bench can be run alone, for example:
+
+    signoff sim signoff/if_filter.toml logic --corner tt --samples 0
+
 The project needs these tools on PATH: `signoff` (the project's sign-off
-command), ngspice 45 with d_cosim, Verilator, Magic, KLayout, tclsh 8.6 and
-GNU make, with the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the
+command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, KLayout,
+tclsh 8.6 and GNU make, with the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the
 Debian packages it uses and runs `make test`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed, with its reason, in `signoff/pending`.
@@ -143,6 +163,9 @@ RST_N must be held low until the supply, the bias, VCM and the reference
 have settled: at least 25 us after the start of a supply ramp of up to
 20 us. Released earlier, the unbiased comparators can return neither ABOVE
 nor BELOW, and the controller then holds a wrong code until the next reset.
+tuning_ctrl has no reset synchroniser, so RST_N must be released by logic
+clocked on the rising edge of CLK, within 20% of a period of that edge. The
+flow times the release against every register with this bound.
 
 ## Documents
 
