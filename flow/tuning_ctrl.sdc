@@ -19,12 +19,12 @@ set_input_delay -clock CLK -max [expr {0.6 * $period}] $comparators
 set_input_delay -clock CLK -min [expr {0.5 * $period}] $comparators
 
 # reset
-# The controller has no reset synchroniser, so RST_N must be released by
-# logic clocked on the rising edge of CLK. The bound below is that
-# assumption, and it gives recovery and removal checks on every register,
-# the falling-edge one included.
-set_input_delay -clock CLK -max [expr {0.2 * $period}] [get_ports RST_N]
-set_input_delay -clock CLK -min 0 [get_ports RST_N]
+# The controller has no reset synchroniser, so RST_N must be released in the
+# low phase of CLK, between 60% and 90% of a period after a rising edge, as
+# the benches release it. This gives recovery and removal checks on every
+# register, the falling-edge one included.
+set_input_delay -clock CLK -clock_fall -max [expr {0.4 * $period}] [get_ports RST_N]
+set_input_delay -clock CLK -clock_fall -min [expr {0.1 * $period}] [get_ports RST_N]
 
 set inputs [get_ports {ABOVE BELOW RST_N}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs

@@ -163,9 +163,10 @@ RST_N must be held low until the supply, the bias, VCM and the reference
 have settled: at least 25 us after the start of a supply ramp of up to
 20 us. Released earlier, the unbiased comparators can return neither ABOVE
 nor BELOW, and the controller then holds a wrong code until the next reset.
-tuning_ctrl has no reset synchroniser, so RST_N must be released by logic
-clocked on the rising edge of CLK, within 20% of a period of that edge. The
-flow times the release against every register with this bound.
+tuning_ctrl has no reset synchroniser, so RST_N must be released in the low
+phase of CLK, between 60% and 90% of a period after a rising edge, as every
+bench releases it. The flow times the release against every register with
+this bound.
 
 ## Documents
 
