@@ -349,3 +349,24 @@ Two injections at once read the wrong loop
    has its own run. The same bench on a schematic copy with the pair gates
    brought out gives 65.9 degrees for xa1 at narrow, code 63, at tt, within
    a degree of the loop bench's 66.9 with its break at the op-amp output.
+
+CI time
+-------
+
+Spec check failed on an unchanged design
+   The CI run of commit 18646eb, which changed one document since the green
+   run of 80ab8c1, ended with if_filter's spec check failed after 2934 s.
+   The part of the log that was kept does not name the row. The same benches
+   ran between 25 and 40% slower than in the run before, and single runs at
+   tt took up to twice as long on this machine the next day, so a run that
+   passed its 10 or 15 minute limit is the likely cause. Every run may now
+   take 30 minutes, the long transients take a 4 ns largest step (100 ns on
+   the 1 ms ramp) and the loop bench runs in a third of its time.
+
+Loop bench redid a hard operating point seventeen times
+   The loop bench held all five op-amp circuits in one deck, and ngspice
+   solved the operating point again before each of its 16 AC sweeps. Direct
+   Newton iteration fails on that deck and dynamic gmin stepping took about
+   1,290 iterations, 22 to 27 s each time. Each circuit now has its own deck
+   with only its own sweeps, and the five decks take 151 s at tt against
+   468 s, with every figure unchanged.
