@@ -4,7 +4,7 @@ COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim benches typical plots results unit test layout extract layout-plot crossings clean
+.PHONY: all cosim benches typical plots results unit test layout extract layout-plot crossings model-records clean
 
 all: cosim
 
@@ -77,6 +77,14 @@ crossings: cosim extract
 	signoff sim signoff/crossed/crossed.toml loop startup window array tuned \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
+# records of the real-number model, too long for CI, into doc/
+# The parameters come from the model bench's own block runs at tt.
+MODEL_RUN = build/model/tt
+
+model-records: cosim extract
+	signoff sim signoff/if_filter.toml model --corner tt --samples 0 --out $(MODEL_RUN)
+	tclsh model/records.tcl $(MODEL_RUN)/spec/model/tt/model_parameters.sv build/model/records doc
+
 # measurement scripts
 unit:
 	tclsh tests/response.test
@@ -90,6 +98,7 @@ unit:
 	tclsh tests/startup.test
 	tclsh tests/logic.test
 	tclsh tests/flow.test
+	tclsh tests/model.test
 
 # the drawn block's configuration runs beside the filter's, on two cores
 test: cosim extract unit

@@ -7,10 +7,12 @@ if_filter tuning loop from reset, replica and window
 .param tclk = {1/16.368e6}
 .param trel = {33.75*tclk}
 .param ncycles = 256
+.param stop_settled = 0
 .csparam tclk = {tclk}
 .csparam trel = {trel}
 .csparam tstop = {trel + ncycles*tclk}
 .csparam logic_threshold = {vdd/2}
+.csparam stop_settled = {stop_settled}
 
 * supply, bias and common mode
 vdd vdd 0 {vdd}
@@ -67,15 +69,23 @@ cw_refn refn 0 30f
 .options klu
 
 .control
-save c0 c1 c2 c3 c4 c5
+save c0 c1 c2 c3 c4 c5 settled
+* With stop_settled set, the run ends when SETTLED rises. The controller then
+* holds its code until the next reset, so the final code is already known.
+if stop_settled > 0
+  stop when v(settled) > $&logic_threshold
+end
 * The largest step is 4 ns rather than the 0.5 ns output grid. Against 2 ns it
 * cuts the run time by a fifth and leaves the tt code unchanged.
 tran 0.5n $&tstop 0 4n
 
 * code trace
 * The bits are resampled before the code is formed, so a code is never
-* interpolated between two values.
-linearize c0 c1 c2 c3 c4 c5
+* interpolated between two values. A run stopped at SETTLED keeps its own
+* time points, because linearize would pad it with zeros up to tstop.
+if stop_settled = 0
+  linearize c0 c1 c2 c3 c4 c5
+end
 let code = (c0 gt logic_threshold) + 2*(c1 gt logic_threshold)
 + + 4*(c2 gt logic_threshold) + 8*(c3 gt logic_threshold)
 + + 16*(c4 gt logic_threshold) + 32*(c5 gt logic_threshold)

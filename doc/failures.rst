@@ -370,3 +370,25 @@ Loop bench redid a hard operating point seventeen times
    1,290 iterations, 22 to 27 s each time. Each circuit now has its own deck
    with only its own sweeps, and the five decks take 151 s at tt against
    468 s, with every figure unchanged.
+Real-number model
+-----------------
+
+Stopped loop padded with zeros
+   The model bench ends the transistors' tuned loop when SETTLED rises. The
+   loop deck's ``linearize`` then resampled the interrupted run up to the
+   full stop time and filled the rest with zeros, so the code trace fell to 0
+   after the stop and read 256 settling cycles. A stopped run now keeps its
+   own time points.
+
+Record testbench never ended
+   The generated testbench of the settling record kept the free-running
+   clocks of its draws after every draw had reported, and had no ``$finish``, so
+   vvp never returned. The generated top now ends the run 270 cycles in.
+
+Trim fault on the wrong side of R_rep went unseen
+   The first planted replica fault lengthened the N-side trim. REFN sits
+   about 0.15 V below the virtual ground and that side carries about a
+   seventh of the current, so the step at code 0 fell 2% and
+   ``array_cover_slow`` read 37.9% (40.7% without the fault), well inside
+   its 30% bound. The fault now lengthens the P-side trim, which lowers the
+   step by about a fifth, and the row reads 12.6%.

@@ -101,6 +101,13 @@ from it:
     make layout
     make layout-plot
 
+The real-number model in `model/` runs the controller RTL against the
+equations of the replica, the window and both sections, with parameters that
+the model bench fits from block runs at each corner (`doc/model.rst`). Its
+records are too long for CI and are made at tt by
+
+    make model-records
+
 The tests, as CI runs them (the layout, the measurement-script tests, then
 `signoff run` on every configuration in `signoff/`):
 
@@ -176,3 +183,6 @@ this bound.
   and the runs that cover them.
 - `doc/failures.rst` records the design failures met while building, with
   cause and fix.
+- `doc/model.rst` describes the real-number model and its bench, and
+  `doc/model_montecarlo.rst`, `doc/model_settling.rst` and
+  `doc/model_untuned.rst` hold its records.
