@@ -45,7 +45,9 @@ cwstrobe strobe 0 60f
 .control
 * stage 0: both edges to 4 mV
 save vdd above below xwindow.tapupperp xwindow.tapuppern xwindow.taplowerp xwindow.taplowern
-tran 1n 4.9u
+* A 4 ns largest step takes two fifths off the run time and moves the tt
+* width by 0.003 points against the 1 ns output grid.
+tran 1n 4.9u 0 4n
 let frame = 4*61.095e-9
 let half = 0.5*v(vdd)[0]
 let missing = 0
@@ -107,7 +109,7 @@ while stage <= 1
   alterparam fine = $fine
   reset
   save vdd above below
-  tran 1n 5.2u
+  tran 1n 5.2u 0 4n
   let frame = 4*61.095e-9
   let half = 0.5*v(vdd)[0]
   let missing = $missing
