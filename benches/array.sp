@@ -60,9 +60,7 @@ cwrefn refn 0 40f
 
 .control
 save outp outn xwindow.tapupperp xwindow.tapuppern xwindow.taplowerp xwindow.taplowern
-* The largest step is 4 ns. Against the 1 ns output grid it cuts the run
-* time by two fifths and moves the tt steps by under 0.002% of the target.
-tran 1n 15.9u 0 4n
+tran 1n 15.9u
 let frame = 4*61.095e-9
 let period = 61.095e-9
 let missing = 0
