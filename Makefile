@@ -4,7 +4,7 @@ COSIM_LIB = $(COSIM_DIR)/tuning_ctrl_cosim.so
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim benches typical plots results unit test layout extract layout-plot crossings model-records clean
+.PHONY: all cosim benches typical results unit test layout extract layout-plot layout-plot-check crossings model-records clean
 
 all: cosim
 
@@ -29,13 +29,6 @@ benches:
 typical: cosim extract
 	signoff sim signoff/if_filter.toml tuned --corner tt --samples 0
 	signoff sim signoff/if_filter.toml whole --corner tt --samples 0
-
-# datasheet curves from the tuned bench at tt
-TUNED_RUN = build/signoff/if_filter.sim.tuned/spec/tuned/tt
-
-plots: cosim extract
-	signoff sim signoff/if_filter.toml tuned --corner tt --samples 0
-	gnuplot -e "run='$(TUNED_RUN)'" doc/response.gp
 
 # results table of the last signoff run, into README.md and the datasheet
 # RUN names that run, for example make results RUN="CI on commit abc1234"
@@ -66,7 +59,10 @@ extract: layout
 # picture of the drawn block for the datasheet
 LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-layout-plot: layout
+layout-plot-check:
+	@tclsh doc/preflight.tcl layout-plot kit tool magic tool klayout
+
+layout-plot: layout-plot-check .WAIT layout
 	klayout -zz -r doc/layout_png.py -rd gds=build/layout/biquad_high.gds \
 		-rd png=doc/biquad_high_layout.png -rd lyp=$(LYP)
 
@@ -85,6 +81,77 @@ model-records: cosim extract
 	signoff sim signoff/if_filter.toml model --corner tt --samples 0 --out $(MODEL_RUN)
 	tclsh model/records.tcl $(MODEL_RUN)/spec/model/tt/model_parameters.sv build/model/records doc
 
+# datasheet runs, outside CI
+# Every simulation is one signoff sim on one core, written to build/datasheet,
+# so make -j2 datasheet keeps two of them running. Curves go to doc/ and
+# tables to doc/tables, each naming the commit its runs were made on.
+DATASHEET = build/datasheet
+DATASHEET_CONFIG = signoff/datasheet/datasheet.toml
+DATASHEET_CORNERS = tt slow_cold slow_hot fast_cold fast_hot
+CORNER = tt
+PREFLIGHT = tclsh doc/preflight.tcl
+SHEET = tclsh doc/datasheet.tcl
+SHEET_RUN = commit $(shell git rev-parse --short HEAD)$(shell test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
+SIM = --samples 0 -j 1
+
+TUNED_RUNS = $(DATASHEET_CORNERS:%=tuned-%)
+WHOLE_RUNS = $(DATASHEET_CORNERS:%=whole-%)
+ARRAY_RUNS = $(DATASHEET_CORNERS:%=array-%)
+HD3_RUNS = hd3-coarse-0.4 hd3-coarse-0.6 hd3-fine-0.2 hd3-fine-0.4 hd3-fine-0.6
+
+.PHONY: datasheet plots budget hd3 power noise datasheet-check datasheet-decks plots-check \
+	$(TUNED_RUNS) $(WHOLE_RUNS) $(ARRAY_RUNS) $(HD3_RUNS)
+
+datasheet: plots-check hd3 power budget plots .WAIT noise
+
+datasheet-check:
+	@$(PREFLIGHT) datasheet corner $(CORNER) kit tool ngspice tool signoff tool magic
+
+datasheet-decks: datasheet-check
+	tclsh doc/variant.tcl whole_fine $(DATASHEET)/whole_fine.sp
+	tclsh doc/variant.tcl array_steps $(DATASHEET)/array_steps.sp
+
+$(TUNED_RUNS): tuned-%: datasheet-check .WAIT cosim extract
+	signoff sim signoff/if_filter.toml tuned --corner $* $(SIM) --out $(DATASHEET)/tuned/$*
+
+$(WHOLE_RUNS): whole-%: datasheet-check .WAIT cosim extract
+	signoff sim $(DATASHEET_CONFIG) whole_datasheet --corner $* --at wide=0 $(SIM) --out $(DATASHEET)/whole/$*
+
+$(ARRAY_RUNS): array-%: datasheet-decks .WAIT cosim extract
+	signoff sim $(DATASHEET_CONFIG) array_steps --corner $* $(SIM) --out $(DATASHEET)/array/$*
+
+# the tone at tt at three amplitudes, with the bench's 4 ns largest step
+# (whole-tt gives 0.2) and with 0.5 ns
+$(filter hd3-coarse-%,$(HD3_RUNS)): hd3-coarse-%: datasheet-check .WAIT cosim extract
+	signoff sim $(DATASHEET_CONFIG) whole_datasheet --corner tt --at vtone=$* --at wide=0 $(SIM) --out $(DATASHEET)/hd3/coarse_$*
+
+$(filter hd3-fine-%,$(HD3_RUNS)): hd3-fine-%: datasheet-decks .WAIT cosim extract
+	signoff sim $(DATASHEET_CONFIG) whole_fine --corner tt --at vtone=$* --at wide=0 $(SIM) --out $(DATASHEET)/hd3/fine_$*
+
+# tuned response at every corner, and the code from reset at tt and slow_hot
+plots-check:
+	@$(PREFLIGHT) plots tool gnuplot
+
+plots: plots-check .WAIT $(TUNED_RUNS)
+	$(SHEET) corners "$(SHEET_RUN)"
+	gnuplot -e "runs='$(DATASHEET)/tuned'" -e "run='$(SHEET_RUN)'" doc/response.gp
+
+budget: $(TUNED_RUNS) $(ARRAY_RUNS)
+	$(SHEET) budget "$(SHEET_RUN)"
+
+hd3: whole-tt $(HD3_RUNS)
+	$(SHEET) hd3 "$(SHEET_RUN)"
+
+power: $(WHOLE_RUNS)
+	$(SHEET) power "$(SHEET_RUN)"
+
+# noise at the code of the tuned run at CORNER, for example make noise CORNER=slow_hot
+noise: datasheet-check .WAIT extract
+	code=$$($(SHEET) code $(CORNER)) && for wide in 0 1; do \
+		signoff sim $(DATASHEET_CONFIG) noise --corner $(CORNER) --at code=$$code --at wide=$$wide \
+			$(SIM) --out $(DATASHEET)/noise/$(CORNER)_wide_$$wide || exit 1; done
+	$(SHEET) noise "$(SHEET_RUN)" $(CORNER)
+
 # measurement scripts
 unit:
 	tclsh tests/response.test
@@ -99,6 +166,9 @@ unit:
 	tclsh tests/logic.test
 	tclsh tests/flow.test
 	tclsh tests/model.test
+	tclsh tests/preflight.test
+	tclsh tests/variant.test
+	tclsh tests/datasheet.test
 
 # the drawn block's configuration runs beside the filter's, on two cores
 test: cosim extract unit

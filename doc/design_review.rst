@@ -238,23 +238,35 @@ with the drawn biquad_high. Figures name the run that made them.
        loop stops at the first code inside the window and GBW follows the
        raw RC.
      - moderate
-     - Not required for the brief. The measured terms go into the
-       datasheet's error budget with the datasheet work that follows.
-     - open, with the datasheet
+     - No change to the design, which meets the centre rows. The
+       datasheet's centre error budget gives the measured terms at each
+       corner: the settled step lies -2.01% (tt) to +1.87% (fast_hot) from
+       the window centre, and the filter differs from the replica by
+       -1.81% (slow_hot, wide) to +0.98% (fast_cold, narrow), which is more
+       than the 1.5% that the plan gives the finite-GBW residue and the
+       timing terms together.
+     - ``make budget`` (tuned and array benches at the five corners, runs
+       of commit 18646eb with the datasheet changes)
    * - RV8
      - HD3 figures of -104 to -138 dBc sit at the transient's numerical
        floor.
      - minor
-     - HD3 against output amplitude at two solver settings, with the
-       datasheet work that follows.
-     - open, with the datasheet
+     - HD3 at 400, 800 and 1200 mVpp at tt with the largest time step at
+       2 ns and at 0.5 ns. The two agree within 0.8 dB at 800 and 1200 mVpp
+       (-106 and -97 dBc) and differ by 5.7 dB at 400 mVpp (-123.4 and
+       -117.7 dBc), where the figure stays unresolved.
+     - ``make hd3`` (whole bench and its 0.5 ns variant, runs of commit
+       18646eb with the datasheet changes)
    * - RV9
      - Power over corners is not stated (5.7 mW at slow_cold to 13.1 mW at
        fast_cold).
      - minor
-     - Power at every corner in the datasheet, with the datasheet work that
-       follows.
-     - open, with the datasheet
+     - Power at every corner in the datasheet: 5.78 mW at slow_cold to
+       15.26 mW at fast_hot, 9.70 mW at tt. The specification's 13 mW is
+       given at the typical corner, and fast_cold (13.27 mW) and fast_hot
+       are above it.
+     - ``make power`` (whole bench at the five corners, runs of commit
+       18646eb with the datasheet changes)
    * - RV10
      - A fresh draw of 30 samples at tt, 1.62 V, 85 C gave a tuned centre
        with sigma 1.21%, mostly from the replica op-amp's offset at a weight

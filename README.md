@@ -141,13 +141,28 @@ net delays by 5% early and late. Each bench can be run alone, for example:
 
     signoff sim signoff/if_filter.toml logic --corner tt --samples 0
 
+The datasheet's curves and tables are made outside CI, from runs kept in
+`build/datasheet`. Every simulation runs on one core, and -j2 keeps two
+running:
+
+    make -j2 datasheet
+
+`make plots`, `make budget`, `make hd3`, `make power` and
+`make noise CORNER=tt` each make one part. `make noise` takes the code that
+the tuned run at its corner settled on, so it follows `make plots`.
+`signoff/datasheet/datasheet.toml` adds the benches that only the datasheet
+uses (the noise deck and two variants generated from the whole and array
+benches) to the filter's configuration.
+
 The project needs these tools on PATH: `signoff` (the project's sign-off
 command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, KLayout,
-tclsh 8.6 and GNU make, with the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the
-Debian packages it uses and runs `make test`. The last line of `signoff run`
-is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed, with its reason, in `signoff/pending`.
+tclsh 8.6 and GNU make 4.4, with the SKY130 PDK under `$PDK_ROOT`. The datasheet targets
+also need gnuplot with its cairo terminals (Debian's gnuplot-nox). `.ci/run`
+installs the Debian packages it uses and runs `make test`. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed, with its reason, in
+`signoff/pending`.
 
 ## Ports
 
@@ -177,8 +192,8 @@ this bound.
 
 ## Documents
 
-- `doc/datasheet.rst` holds the datasheet with its curves and the picture of
-  the drawn biquad_high.
+- `doc/datasheet.rst` holds the datasheet with its curves, the picture of
+  the drawn biquad_high and the generated tables in `doc/tables`.
 - `doc/design_review.rst` lists the faults found in the plan, their fixes
   and the runs that cover them.
 - `doc/failures.rst` records the design failures met while building, with
