@@ -45,9 +45,7 @@ cwstrobe strobe 0 60f
 .control
 * stage 0: both edges to 4 mV
 save vdd above below xwindow.tapupperp xwindow.tapuppern xwindow.taplowerp xwindow.taplowern
-* A 4 ns largest step takes two fifths off the run time and moves the tt
-* width by 0.003 points against the 1 ns output grid.
-tran 1n 4.9u 0 4n
+tran 1n 4.9u
 let frame = 4*61.095e-9
 let half = 0.5*v(vdd)[0]
 let missing = 0
@@ -109,7 +107,7 @@ while stage <= 1
   alterparam fine = $fine
   reset
   save vdd above below
-  tran 1n 5.2u 0 4n
+  tran 1n 5.2u
   let frame = 4*61.095e-9
   let half = 0.5*v(vdd)[0]
   let missing = $missing
