@@ -392,3 +392,12 @@ Trim fault on the wrong side of R_rep went unseen
    ``array_cover_slow`` read 37.9% (40.7% without the fault), well inside
    its 30% bound. The fault now lengthens the P-side trim, which lowers the
    step by about a fifth, and the row reads 12.6%.
+
+Array and window benches at a 4 ns step
+   A 4 ns largest step, which left the tuned loop, whole and powerup figures
+   in place, moved the array and window figures at slow_cold: the largest
+   step from 1.680 to 1.725% and the window from 4.044 to 4.586%, while tt
+   moved by 0.012 points or less. Both benches read node voltages at fixed
+   instants of a frame, where a coarse step interpolates across the
+   comparators' kick and the replica's settling. They keep the 1 ns output
+   grid as their largest step.
