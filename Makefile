@@ -91,7 +91,7 @@ DATASHEET_CORNERS = tt slow_cold slow_hot fast_cold fast_hot
 CORNER = tt
 PREFLIGHT = tclsh doc/preflight.tcl
 SHEET = tclsh doc/datasheet.tcl
-SHEET_RUN = commit $(shell git rev-parse --short HEAD)$(shell test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
+SHEET_RUN := commit $(shell git rev-parse --short HEAD)$(shell test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
 SIM = --samples 0 -j 1
 
 TUNED_RUNS = $(DATASHEET_CORNERS:%=tuned-%)

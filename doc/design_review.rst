@@ -224,9 +224,15 @@ with the drawn biquad_high. Figures name the run that made them.
      - KLU on the long transients (13% on whole, same figures); the
        extracted biquad_high simulated with its transistor fingers merged
        (twice as fast, same figures); the window bench with one fine search
-       stage instead of two; the controller fault aimed at the tuned centre;
-       the two configurations run side by side. No row, corner or sample
-       was dropped.
+       stage instead of two; the two configurations run side by side. Then,
+       with the model and the flow to pay for: a 4 ns largest step on the
+       tuned loop, whole and powerup decks and 100 ns on the 1 ms ramp (20
+       to 48% less time per run at tt, figures moved by 0.1% of the held
+       step or less; the array and window decks keep 1 ns, because 4 ns
+       moved their slow_cold figures); the loop bench split into one deck per
+       independent circuit (151 s against 468 s at tt, every figure
+       unchanged); the controller fault aimed at the logic bench instead of
+       five tuned runs. No row, corner or sample was dropped.
      - CI run of commit 2740081 on a clean clone: 2345 s (39 minutes) on
        8 cores, with the cell-built loop bench and the slow-ramp bench
        (five corners each) added since the 68 minutes. The run of commit
@@ -246,17 +252,17 @@ with the drawn biquad_high. Figures name the run that made them.
        than the 1.5% that the plan gives the finite-GBW residue and the
        timing terms together.
      - ``make budget`` (tuned and array benches at the five corners, runs
-       of commit 18646eb with the datasheet changes)
+       of commit f8817b1)
    * - RV8
      - HD3 figures of -104 to -138 dBc sit at the transient's numerical
        floor.
      - minor
-     - HD3 at 400, 800 and 1200 mVpp at tt with the largest time step at
-       2 ns and at 0.5 ns. The two agree within 0.8 dB at 800 and 1200 mVpp
-       (-106 and -97 dBc) and differ by 5.7 dB at 400 mVpp (-123.4 and
-       -117.7 dBc), where the figure stays unresolved.
+     - HD3 at 400, 800 and 1200 mVpp at tt with the bench's largest time
+       step of 4 ns and with 0.5 ns. The two agree within 1.2 dB at 400 and
+       1200 mVpp (-117 and -98 dBc) and differ by 5.3 dB at 800 mVpp
+       (-110.4 and -105.2 dBc), where the 4 ns figure stays unresolved.
      - ``make hd3`` (whole bench and its 0.5 ns variant, runs of commit
-       18646eb with the datasheet changes)
+       f8817b1)
    * - RV9
      - Power over corners is not stated (5.7 mW at slow_cold to 13.1 mW at
        fast_cold).
@@ -266,7 +272,7 @@ with the drawn biquad_high. Figures name the run that made them.
        given at the typical corner, and fast_cold (13.27 mW) and fast_hot
        are above it.
      - ``make power`` (whole bench at the five corners, runs of commit
-       18646eb with the datasheet changes)
+       f8817b1)
    * - RV10
      - A fresh draw of 30 samples at tt, 1.62 V, 85 C gave a tuned centre
        with sigma 1.21%, mostly from the replica op-amp's offset at a weight
