@@ -79,7 +79,7 @@ MODEL_RUN = build/model/tt
 
 model-records: cosim extract
 	signoff sim signoff/if_filter.toml model --corner tt --samples 0 --out $(MODEL_RUN)
-	tclsh model/records.tcl $(MODEL_RUN)/spec/model/tt/model_parameters.sv build/model/records doc
+	tclsh model/records.tcl $(MODEL_RUN)/spec/model/tt/model_parameters.sv build/model/records doc "$(SHEET_RUN)"
 
 # datasheet runs, outside CI
 # Every simulation is one signoff sim on one core, written to build/datasheet,

@@ -370,6 +370,16 @@ Loop bench redid a hard operating point seventeen times
    1,290 iterations, 22 to 27 s each time. Each circuit now has its own deck
    with only its own sweeps, and the five decks take 151 s at tt against
    468 s, with every figure unchanged.
+
+Array and window benches at a 4 ns step
+   A 4 ns largest step, which left the tuned loop, whole and powerup figures
+   in place, moved the array and window figures at slow_cold: the largest
+   step from 1.680 to 1.725% and the window from 4.044 to 4.586%, while tt
+   moved by 0.012 points or less. Both benches read node voltages at fixed
+   instants of a frame, where a coarse step interpolates across the
+   comparators' kick and the replica's settling. They keep the 1 ns output
+   grid as their largest step.
+
 Real-number model
 -----------------
 
@@ -393,11 +403,11 @@ Trim fault on the wrong side of R_rep went unseen
    its 30% bound. The fault now lengthens the P-side trim, which lowers the
    step by about a fifth, and the row reads 12.6%.
 
-Array and window benches at a 4 ns step
-   A 4 ns largest step, which left the tuned loop, whole and powerup figures
-   in place, moved the array and window figures at slow_cold: the largest
-   step from 1.680 to 1.725% and the window from 4.044 to 4.586%, while tt
-   moved by 0.012 points or less. Both benches read node voltages at fixed
-   instants of a frame, where a coarse step interpolates across the
-   comparators' kick and the replica's settling. They keep the 1 ns output
-   grid as their largest step.
+Datasheet
+---------
+
+Tables labelled with their own edit
+   The datasheet targets named their runs from the state of the checkout
+   each time a table was written, so every table after the first was
+   labelled "with uncommitted changes", the first table itself being the
+   change. The label is now taken once when make starts.

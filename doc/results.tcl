@@ -19,7 +19,7 @@ namespace eval results {
         loop "schematic op-amps and sections with the extracted unit cell"
         section "extracted biquad_high and unit cell"
         stability "extracted biquad_high and unit cell"
-        model "real-number model and transistors"
+        model "real-number model against the transistors (extracted biquad_high and unit cell, other blocks schematic)"
         logic "controller RTL and the model"
         reset "controller RTL"
         flow "routed controller"
