@@ -156,8 +156,8 @@ module logic_tb;
     repeat (4 * count) step();
   endtask
 
-  // reset for three cycles from the middle of a high half, released one ns
-  // into a low half
+  // reset for three cycles from the middle of a high half, released in the
+  // middle of a low half as the flow's constraints require
   task automatic restart();
     @(posedge clk);
     #(HALF / 2);
@@ -171,7 +171,7 @@ module logic_tb;
       #1;
       check_outputs(1'b1);
     end
-    rst_n = 1'b1;
+    rst_n <= #(HALF / 2 - 1.0) 1'b1;
   endtask
 
   task automatic force_inputs(input logic force_above, input logic force_below);

@@ -90,7 +90,8 @@ let code = (c0 gt logic_threshold) + 2*(c1 gt logic_threshold)
 + + 4*(c2 gt logic_threshold) + 8*(c3 gt logic_threshold)
 + + 16*(c4 gt logic_threshold) + 32*(c5 gt logic_threshold)
 let final_code = code[length(code) - 1]
-print final_code
+let final_settled = settled[length(settled) - 1] gt logic_threshold
+print final_code final_settled
 set wr_singlescale
 set wr_vecnames
 wrdata tuned_code.txt code

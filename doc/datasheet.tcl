@@ -116,7 +116,11 @@ proc sheet::array_steps {folder} {
                 || ![string is double -strict [lindex $fields 1]]} {
             error "$path: garbled line '$line'"
         }
-        dict set steps [expr {round([lindex $fields 0])}] [expr {double([lindex $fields 1])}]
+        set code [expr {round([lindex $fields 0])}]
+        if {[dict exists $steps $code]} {
+            error "$path holds code $code twice"
+        }
+        dict set steps $code [expr {double([lindex $fields 1])}]
     }
     for {set code 0} {$code < 64} {incr code} {
         if {![dict exists $steps $code]} {

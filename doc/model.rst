@@ -176,9 +176,11 @@ Results at tt
 ~~~~~~~~~~~~~
 
 The figures below come from ``signoff sim signoff/if_filter.toml model
---samples 0`` at tt and at slow_hot, run on the change that adds the model
-before it was committed. The transistor centres at tt equal those of the
-tuned bench at the same corner.
+--samples 0`` at tt and at slow_hot, run on commit 18646eb with the model's
+files added, before they were committed. The transistor centres at tt equal
+those of the tuned bench at the same corner. The CI runs give
+``centre_err_pct`` at all five corners in the results table of the
+datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +242,7 @@ tuned bench at the same corner.
      - 244.18
      - 171.01
      - schematic biquad_low
+
 The bench took 119 to 145 s of CPU at tt (three runs on a shared machine)
 and 245 s at slow_hot, where the loop settles after 115 cycles.
 
@@ -285,6 +288,8 @@ Planted fault
 -------------
 
 ``tests/faults/replica_trim.patch`` draws the P-side trim of R_rep 97 um long
-instead of 0.97 um. The replica's step falls by about a fifth, the model
-follows it (code and centre move with the transistors'), and
-``array_cover_slow`` fails.
+instead of 0.97 um. The replica's step falls by about a fifth and
+``array_cover_slow`` fails. In a run of the model bench at tt on a copy with
+the patch applied (the same worktree as the results above), the model
+followed it: model and transistors both settled at code 9 with the centre
+21.9% high, and ``centre_err_pct`` read -0.07%.

@@ -1,5 +1,5 @@
-# tclsh model/records.tcl PARAMETERS BUILD DOC, where PARAMETERS is the
-# model_parameters.sv that the model bench wrote at tt
+# tclsh model/records.tcl PARAMETERS BUILD DOC RUN, where PARAMETERS is the
+# model_parameters.sv that the model bench wrote at tt and RUN names that run
 
 namespace eval records {
     variable centre_hz 4.092e6
@@ -12,7 +12,8 @@ namespace eval records {
 
     # draws, fixed seed
     # RC is drawn evenly between the fastest and the slowest corner RC that
-    # the array must bring back. The sigmas are the budgets of the
+    # the array must bring back (-30.5% and +38.4%, if_filter architecture,
+    # Capacitor array). The sigmas are the budgets of the
     # architecture (replica offset 1.5 mV at a weight of 2.2 on the step,
     # 0.6 mV for each comparator edge) and the replica's R and C mismatch
     # against a section, about 0.15% from the kit's matching coefficients.
@@ -46,8 +47,16 @@ proc records::parameters {path} {
         }
         dict set result $name $value
     }
-    foreach name {C_UNIT REPLICA_R_REP REPLICA_OFFSET REPLICA_EDGE_LOW REPLICA_EDGE_HIGH
-            REPLICA_V_REF LOW_R_NARROW HIGH_R_WIDE} {
+    set names {C_UNIT FIXED_UNITS REPLICA_V_REF REPLICA_R_REP REPLICA_EXTRA_UNITS
+        REPLICA_OFFSET REPLICA_EDGE_LOW REPLICA_EDGE_HIGH}
+    foreach section {LOW HIGH} {
+        foreach mode {NARROW WIDE} {
+            foreach item {R R_Q R_IN EXTRA_UNITS GBW Q_ENHANCE} {
+                lappend names ${section}_${item}_$mode
+            }
+        }
+    }
+    foreach name $names {
         if {![dict exists $result $name]} {
             error "records: $path holds no $name"
         }

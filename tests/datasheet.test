@@ -113,6 +113,16 @@ test steps-short {a file without all 64 codes fails} -body {
     sheet::array_steps $folder
 } -returnCodes error -match glob -result {*has no step for code 63}
 
+test steps-twice {a code written twice fails, as a rerun into an old folder would} -body {
+    set base [tree]
+    set folder [fake_run $base array_steps {}]
+    fake_steps $folder
+    set channel [open [file join $folder array_steps.txt] a]
+    puts $channel "5 0.3"
+    close $channel
+    sheet::array_steps $folder
+} -returnCodes error -match glob -result {*holds code 5 twice}
+
 test steps-garbled {a garbled line fails} -body {
     set base [tree]
     set folder [fake_run $base array_steps {}]

@@ -402,6 +402,35 @@ test replica-model {window decisions on known steps} -body {
 set records_library 1
 source [file join $root model records.tcl]
 
+# parameter file with one name left out, as an older model bench would write
+proc parameter_file {leave_out} {
+    set lines {"module model_parameters;"}
+    set names {C_UNIT FIXED_UNITS REPLICA_V_REF REPLICA_R_REP REPLICA_EXTRA_UNITS
+        REPLICA_OFFSET REPLICA_EDGE_LOW REPLICA_EDGE_HIGH}
+    foreach section {LOW HIGH} {
+        foreach mode {NARROW WIDE} {
+            foreach item {R R_Q R_IN EXTRA_UNITS GBW Q_ENHANCE} {
+                lappend names ${section}_${item}_$mode
+            }
+        }
+    }
+    foreach name $names {
+        if {$name ne $leave_out} {
+            lappend lines "  defparam if_filter_model_tb.dut.$name = 1.5;"
+        }
+    }
+    lappend lines "endmodule"
+    return [makeFile [join $lines \n] model_parameters.sv]
+}
+
+test parameters-all {every parameter of the model is read} -body {
+    dict size [records::parameters [parameter_file none]]
+} -result 32
+
+test parameters-one-missing {a parameter file without a section's GBW fails} -body {
+    records::parameters [parameter_file HIGH_GBW_WIDE]
+} -returnCodes error -match glob -result {*holds no HIGH_GBW_WIDE}
+
 test draws-known {draw lines in any order} -body {
     set text "VCD info\ndraw 1 24 1 27.75 4.05e6 4.04e6\ndraw 0 63 0 123.75 4.6e6 4.6e6\n"
     set draws [records::draws $text 2]
@@ -442,10 +471,10 @@ test statistics-short {statistics of one value fail} -body {
     records::statistics {1.0}
 } -returnCodes error -match glob -result "*of 1 values"
 
-test parameters-missing {a parameter file without R_rep fails} -body {
+test parameters-missing {a parameter file with C_UNIT alone fails} -body {
     set path [makeFile "module model_parameters;\n  defparam tb.dut.C_UNIT = 2.3e-14;\nendmodule" short.sv]
     records::parameters $path
-} -returnCodes error -match glob -result "*holds no REPLICA_R_REP"
+} -returnCodes error -match glob -result "*holds no FIXED_UNITS"
 
 test parameters-garbled {a parameter that is not a number fails} -body {
     set path [makeFile "  defparam tb.dut.C_UNIT = 2.3e-1x;" garbled.sv]
