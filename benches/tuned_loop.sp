@@ -84,7 +84,7 @@ tran 0.5n $&tstop 0 4n
 * interpolated between two values. A run stopped at SETTLED keeps its own
 * time points, because linearize would pad it with zeros up to tstop.
 if stop_settled = 0
-  linearize c0 c1 c2 c3 c4 c5
+  linearize c0 c1 c2 c3 c4 c5 settled
 end
 let code = (c0 gt logic_threshold) + 2*(c1 gt logic_threshold)
 + + 4*(c2 gt logic_threshold) + 8*(c3 gt logic_threshold)
