@@ -116,7 +116,9 @@ The tests, as CI runs them (the layout, the measurement-script tests, then
 Two configurations are signed off. `signoff/if_filter.toml` holds the
 specification's rows for the whole filter, with biquad_high and the unit
 cell taken from their extracted layouts and every other block from its
-schematic. `signoff/biquad_high.toml` judges the drawn block itself: DRC,
+schematic. Its own rows on the longest benches (whole, powerup and the
+1 ms ramp) are kept in `signoff/order/long_first.toml`, which it includes
+with the locked limits. `signoff/biquad_high.toml` judges the drawn block itself: DRC,
 LVS, extraction, its section bandwidth and the stability of its drawn
 op-amps. `make crossings` runs the short benches once at the crossings of
 the specified ranges that the five corners do not hold (outside CI), and
