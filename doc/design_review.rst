@@ -233,11 +233,13 @@ with the drawn biquad_high. Figures name the run that made them.
        independent circuit (151 s against 468 s at tt, every figure
        unchanged); the controller fault aimed at the logic bench instead of
        five tuned runs. No row, corner or sample was dropped.
-     - CI run of commit 2740081 on a clean clone: 2345 s (39 minutes) on
-       8 cores, with the cell-built loop bench and the slow-ramp bench
-       (five corners each) added since the 68 minutes. The run of commit
-       80ab8c1, with the same benches, took 2816 s (47 minutes) with every
-       job 25 to 40% slower, so the 45 minutes are not held with margin
+     - CI run of commit 616d0ea on a clean clone: 3974 s (66 minutes)
+       on 8 cores, with the model bench and the flow added, against 2345 s
+       for commit 2740081 and 2816 s for 80ab8c1 on the same code on other
+       days. Single runs at tt took up to twice as long on this machine on
+       the day of the run. The 45 minutes are not held. signoff starts runs
+       in the order of the locked rows, so the ten whole runs and the
+       powerup and slow-ramp runs start about half-way through and end it.
    * - RV7
      - The tuned centre follows the RC corner (slow corners near the
        window's lower edge, fast ones near its upper edge), because the

@@ -5,7 +5,7 @@
 
 namespace eval results {
     variable configurations {
-        if_filter {signoff/if_filter.toml signoff/if_filter.limits.toml}
+        if_filter {signoff/if_filter.toml signoff/order/long_first.toml signoff/if_filter.limits.toml}
         biquad_high {signoff/biquad_high.toml signoff/biquad_high.limits.toml}
     }
     variable netlists {
@@ -77,7 +77,7 @@ proc results::annotate {rows map} {
     foreach cells [lrange $rows 1 end] {
         set about [lindex $cells 0]
         if {![dict exists $map $about]} {
-            error "results: no [[spec]] row reads '$about'"
+            error "results: no \[\[spec\]\] row reads '$about'"
         }
         set bench [dict get $map $about]
         if {![dict exists $netlists $bench]} {
