@@ -9,8 +9,9 @@ and a 6-bit binary array. A replica integrator with the same op-amp, resistor
 unit and array integrates the reference for two periods of the 16.368 MHz
 clock, a window of two auto-zeroed comparators compares its step with a
 ladder on the reference, and the controller tuning_ctrl moves the shared
-code until the step lies inside the window. The centre then holds within 5%
-over process, 1.62 to 1.98 V and -40 to 85 C.
+code until the step lies inside the window. After tuning, the centre lies
+within 5% of 4.092 MHz at the process, supply and temperature at which the
+loop tuned.
 
 ```
  INP/INN --> biquad_low --> biquad_high --> OUTP/OUTN
